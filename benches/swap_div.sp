@@ -1,0 +1,76 @@
+donq loop with transistor detector, pump, bias and dividers
+.include ../netlists/bias.spice
+.include ../netlists/cp.spice
+.include ../netlists/lpf.spice
+.include ../netlists/refbuf.spice
+.include ../netlists/pfd.spice
+.include ../netlists/div4_tspc.spice
+.include ../netlists/div8_static.spice
+
+.param fref=97.5e6 tedge=200p tref=20n
+.param vpreset=0.7845
+.param trelease=4n
+
+vdd vdd 0 {vdd}
+
+* REFERENCE
+vref refsrc 0 pulse(0 {vdd} {tref} {tedge} {tedge} {0.5 / fref - tedge} {1 / fref})
+rref refsrc ref_in 50
+cpad ref_in 0 1p
+
+* DETECTOR AND PUMP
+xrefbuf ref_in refp vdd 0 refbuf
+xpfd refp fbp up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb vctrl ibias_cp vdd 0 vdd vdd 0 cp
+
+* BIAS
+* The oscillator and buffers are still the model here, so kit diodes of their
+* mirror input sizes take the other three currents.
+xbias ibias_vco ibias_cmli ibias_cmlq ibias_cp vb0 vb1 vb2 vdd vdd 0 bias
+xlvco ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xlcmli ibias_cmli ibias_cmli 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlcmlq ibias_cmlq ibias_cmlq 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* FILTER
+xlpf vctrl 0 lpf
+
+* OSCILLATOR
+vb0 b0 0 {vdd}
+vb1 b1 0 {vdd}
+vb2 b2 0 {vdd}
+vb3 b3 0 0
+nvco ip in qp qn divmodel vctrl b0 b1 b2 b3 vdd 0 qvco_tt
+.model qvco_tt qvco
+cdivmodel divmodel 0 1f $ the model's own divider output is not used here
+
+* DIVIDERS
+* The model's I phase clocks the transistor dividers. The divide-by-8 is held in
+* reset for the first 4 ns, so the feedback edges start from a known state.
+vrstb rstb 0 pwl(0 0 {trelease} 0 {trelease + 50p} {vdd})
+xdiv4 ip div4 div4b vdd 0 div4_tspc
+xdiv8 div4 fbp rstb vdd 0 div8_static
+
+.ic v(vctrl)={vpreset} v(xlpf.zero)={vpreset} v(xpfd.uqb)={vdd} v(xpfd.dqb)={vdd}
+.ic v(xdiv4.q1)=0 v(xdiv4.q2)=0
+
+.control
+set filetype=binary
+save v(refp) v(fbp) v(vctrl) v(vdd)
+
+* FIRST PASS
+* The reference is held back to tref = 20 ns, after the first feedback edge. Moving tref by the
+* measured offset puts the second pass's first reference edge 0.3 ns ahead of it at the PFD.
+tran 6p 22n
+let half = v(vdd)[0] / 2
+meas tran first_fb when v(fbp)=$&half rise=1
+meas tran first_ref when v(refp)=$&half rise=1
+let tref_locked = 20n + first_fb - 0.3n - first_ref
+alterparam tref = $&tref_locked
+reset
+
+* LOCK RUN
+tran 6p 1.1u
+write swap_div.raw v(refp) v(fbp) v(vctrl)
+rusage time
+.endc
+.end

@@ -1,0 +1,67 @@
+"""Run one bench at one corner through signoff sim and record its figures, each tagged by its source."""
+
+import datetime
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+CORNERS = {"tt": "tt", "ss": "slow", "ff": "fast", "slow": "slow", "fast": "fast"}
+MODEL_BENCHES = {"bloop", "model"}
+SWAP_PREFIX = "swap_"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][-+0-9.eE]*|nan|inf)(\s|$)")
+
+
+def source_of(config, bench):
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    transistors = "extracted" if drawn else "schematic"
+    if bench in MODEL_BENCHES:
+        return "model"
+    if bench.startswith(SWAP_PREFIX):
+        return f"model and {transistors}"
+    return transistors
+
+
+def figures(folder):
+    found = []
+    for log in sorted(folder.glob("*.log")):
+        for line in log.read_text(errors="replace").split("\n"):
+            match = FIGURE.match(line)
+            if match:
+                found.append((match[1], match[2]))
+    return found
+
+
+def main(config_path, bench, corner):
+    if corner not in CORNERS:
+        sys.exit(f"unknown corner {corner}; use one of {', '.join(CORNERS)}")
+    config = tomllib.loads(Path(config_path).read_text())
+    start = time.monotonic()
+    done = subprocess.run(["signoff", "sim", config_path, bench, "--corner", CORNERS[corner]], text=True, capture_output=True)
+    seconds = time.monotonic() - start
+    print(done.stdout + done.stderr, end="")
+    folder = Path("build/signoff") / f"{Path(config_path).stem}.sim.{bench}" / "spec" / bench / CORNERS[corner]
+    if not folder.is_dir():
+        sys.exit(f"no run folder {folder}: the bench did not run")
+    found = figures(folder)
+    if not found:
+        sys.exit(f"{bench} at {corner} printed no figure; see {folder}")
+
+    tag = source_of(config, bench)
+    lines = [f"# {bench} at {CORNERS[corner]}, written by tools/bench.py ({datetime.date.today()})",
+             f"# command: signoff sim {config_path} {bench} --corner {CORNERS[corner]}",
+             f"# wall time: {seconds:.0f} s, exit code {done.returncode}",
+             *(f"{name} = {value}  ({tag})" for name, value in found)]
+    record = Path("runs") / f"{bench}.{CORNERS[corner]}.txt"
+    record.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines[3:]))
+    print(f"recorded in {record}")
+    sys.exit(done.returncode)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        sys.exit("usage: bench.py CONFIG BENCH CORNER")
+    main(*sys.argv[1:])

@@ -1,0 +1,55 @@
+# I/Q sense-amplifier flop
+
+iq_flop tells the logic whether I leads Q. It samples d = clk270 against dref = clk90 on the rising edge of clk = clk0, and q = vdd means I leads. With I ahead, clk270 is high and clk90 low at the clk0 edge, and the two cross 78 ps later. With Q ahead they crossed 78 ps before the edge. A flop that samples within 20 ps of the edge tells the two apart with margin, where a master-slave flop, needing about 100 ps of setup, cannot.
+
+| Port | Function |
+|---|---|
+| clk | clk0, rail to rail at 3.2 GHz |
+| d | clk270 |
+| dref | clk90 |
+| q | vdd when d > dref at the rising clk edge, held until the next edge |
+| vdd, vss | supply |
+
+## Design
+
+- The sense stage is a StrongARM with a 2 um tail, a 1 um input pair and 0.84 um cross-coupled pairs. At 3.2 GHz it has 156 ps to decide and 156 ps to reset, and 0.84 um PMOS reset all four internal nodes in that time at ss and 125 °C.
+- Each input passes a minimum inverter and drives the far side of the pair. A plain StrongARM starts to decide only once clk0 has risen well past vdd/2 and released the reset devices, so it sampled some 45 ps after the edge. The inverter delays the inputs by about the same time and brings the sampling point to within a few picoseconds of the edge (iq_flop-late-sampling.md).
+- The inputs cross again soon after the decision and turn off the winning input device. Two keepers, each gated by the losing side, hold the winning side down so that rn or rp always reaches the rail (iq_flop-weak-capture.md).
+- rn and rp drive inverters with a high threshold, and these set an SR latch of two weak inverters through 2 um pull-downs. The latch holds q between edges and loads rn and rp the same whatever it holds.
+
+The cell has 27 MOSFETs. That is seven more than the 20 planned, for the input inverters, the keepers and the output inverters, each of which was needed at one corner or another.
+
+| Pin | Load (charge over swing, scratch deck at tt) |
+|---|---|
+| clk | 6.8 fF |
+| d, dref | 1.6 fF each |
+
+clk180 carries none of this, so the four phases need matching dummy loads to keep their delays equal (see cml2cmos-design.md, loading and quadrature).
+
+## Results
+
+From runs/iq_flop.tt.md (schematic, tt). Four phases come from kit inverters driven by pulse sources, each with the serializer load and a duty_det, and q drives an inverter in place of the synchroniser.
+
+| Figure | Value |
+|---|---|
+| q with I ahead (lead = +78 ps), starting from q = 0 | 1 |
+| q with Q ahead (lead = -78 ps), starting from q = vdd | 0 |
+| Sampling point, from clk0 at vdd/2 to the d and dref crossing | 3.7 ps, alike with q starting low or high |
+| Aperture (distance of the sampling point from the edge) | 3.7 ps |
+| Decision time, clk0 at vdd/2 to rnb at vdd/2 | 92 ps |
+| Power at 3.2 GHz | 240 uW |
+
+The sampling point is found by bisection on the skew of clk90 and clk270 against clk0, to 0.55 ps, reading q at the fifth clk0 edge. It is found twice, with q starting low and high, so that a latch which fails to capture a weak decision shows up as two different points.
+
+## Other corners
+
+These runs are outside this stage and are not recorded in runs/.
+
+- The bench at the slow corner gave a sampling point of 8.9 ps with q starting low and 6.1 ps with q starting high, a decision time of 123 ps and 213 uW.
+- Scratch copies of the bench's circuit at ss and 125 °C, ss and -40 °C, ff and -40 °C, and ff at 125 °C and 1.71 V read q at six edges for lead values 5 ps apart, from q starting low and high. At each corner q changed from 0 to 1 between two neighbouring lead values, all between -5 and +15 ps. It was the same at all six edges, except at one point next to the flip at ss and -40 °C, where a q starting high held for two edges before it fell.
+
+## Open items
+
+- At the slow corner the decision takes 123 ps of the 156 ps that clk0 is high, a margin of about 33 ps.
+- The phases come from kit inverters, not from cml2cmos. The sampling point moves with the clk0 edge rate.
+- The flop runs for as long as clk0 does, at 240 uW.

@@ -1,0 +1,23 @@
+# qvco_bias bench at tt
+
+Command, run from /work/main on 2026-12-20:
+
+    signoff sim signoff/donq.toml qvco_bias --corner tt
+
+Wall time 8.1 s (two operating points and one 12 ns transient). Folder: build/signoff/donq.sim.qvco_bias/spec/qvco_bias/tt. The bias block feeds the mirror through ibias_vco, and the centre taps are loaded by the real qvco_core and qvco_coils at band 8 and vctrl = 0.85 V, with 14 fF for each cml_buf input. Every figure comes from the schematic.
+
+| Devices | Count |
+|---|---|
+| MOSFETs | 4 |
+| Varactors, MIM, resistors, wire capacitors | 0 |
+
+| Figure | Value | Condition |
+|---|---|---|
+| i_ti_ma | 2.547 | en = vdd, operating point |
+| i_tq_ma | 2.547 | en = vdd, operating point |
+| v_ti | 0.828 V | centre tap at rest |
+| v_ibias | 0.944 V | mirror diode, against the 1.0 V the bias block is sized for |
+| i_ti_osc_ma | 2.574 | mean over 8 to 12 ns while oscillating |
+| i_tq_osc_ma | 2.574 | the same |
+| vco_power_mw | 9.44 | supply current of qvco_bias times vdd while oscillating |
+| i_off_ua | 0.091 | ti plus tq with en = 0 |
