@@ -82,7 +82,7 @@ First reading
      - Blocks CI time and lock_tt
      - Three clkinv_2 inputs and 40 fF a phase, decisions of 40 ns from a settled average, a
        tloop started 0.3 ns off with a 45-minute guard.
-     - runs/tloop.tt.md records 705 kit devices and 33.5 minutes alone, both over the plan,
+     - runs/tloop.tt.md records 705 kit devices and 30 to 33.5 minutes, both over the plan,
        and the row lock_tt is met with 41 held cycles.
    * - 9
      - 95.3 MHz times 32 is 3049.6 MHz, under the 3.05 GHz first written for the band edge.
