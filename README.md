@@ -20,9 +20,9 @@ Every figure below is from a run recorded in runs/. "Schematic" means the hand-w
 
 | Figure | tt | slow | fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| f_low_ghz (band_low) | 2.885 | 2.762 | 2.990 | at most 3.0496 | runs/vco.tt.md; CI's signoff run for slow and fast | schematic |
-| f_high_ghz (band_high) | 3.374 | 3.207 | 3.616 | at least 3.20 | runs/vco.tt.md; CI's signoff run for slow and fast | schematic |
-| overlap_min_frac (band_overlap) | 0.327 | 0.431 | -0.127, missed | at least 0.25 | runs/vco.tt.md; CI's signoff run for slow and fast | schematic |
+| f_low_ghz (band_low) | 2.885 | 2.762 | 2.990 | at most 3.0496 | runs/vco.tt.md; runs/signoff.ci.txt for slow and fast | schematic |
+| f_high_ghz (band_high) | 3.374 | 3.207 | 3.616 | at least 3.20 | runs/vco.tt.md; runs/signoff.ci.txt for slow and fast | schematic |
+| overlap_min_frac (band_overlap) | 0.327 | 0.431 | -0.127, missed | at least 0.25 | runs/vco.tt.md; runs/signoff.ci.txt for slow and fast | schematic |
 | hold_cycles (lock_tt), all-transistor loop | 41 | | | at least 30 | runs/tloop.tt.md | schematic |
 | held phase error at the PFD, mean of the held cycles | 2.4 ps | | | within 25 ps each cycle | runs/tloop.tt.md | schematic |
 | supply power in lock, all-transistor loop | 24.3 mW | | | at most 50 (power row, judged later by the loop bench) | runs/tloop.tt.md | schematic |
@@ -71,7 +71,7 @@ This is the first cut: every leaf block exists as hand-written transistors, and 
 - Pending for want of a bench: loop_bw, loop_peaking, lock_time, jitter, spur, quad_err, duty_trimmed, iq_order, power, lock_settle, lock_tr_count, lock_tr_sign, model_agree, the logic rows and the flow rows. The logic, the fitted model, the noise budget, the layout and the flow are not built.
 - Known weaknesses found on the way: local Kvco spans 32.9 to 126.9 MHz/V at tt, so bands 1 to 4 have no pump code that keeps the bandwidth inside 1.5 to 4.5 MHz (runs/loop_table.tt.txt), and the all-transistor deck is 705 devices and 30 to 33.5 minutes against 350 and 30 planned.
 
-signoff/pending lists every open item with its reason, and doc/design_review.rst keeps the review table. The design notes in doc/notes/ record each failure met and its fix. The slow and fast vco figures in the table above come from the signoff run of CI on 2026-12-21, after the bias ladder change; runs/vco.slow.md and runs/vco.fast.md hold the earlier runs with their band tables. In that CI run the whole of `.ci/run` took 30 min 56 s and tloop 30 min 23 s beside the three vco corners.
+signoff/pending lists every open item with its reason, and doc/design_review.rst keeps the review table. The design notes in doc/notes/ record each failure met and its fix. The slow and fast vco figures in the table above come from the signoff run of CI on 2026-12-21, after the bias ladder change (runs/signoff.ci.txt); runs/vco.slow.md and runs/vco.fast.md hold the earlier runs with their band tables. In that CI run the whole of `.ci/run` took 30 min 56 s and tloop 30 min 23 s, the first 18 min of it beside the three vco corners.
 
 ## Layout of the repository
 

@@ -6,7 +6,7 @@ Command: `make loop CORNER=tt` (tools/bench.py, which runs `signoff sim signoff/
 
 | Item | Value |
 |---|---|
-| Wall time | 2008 s (33 min 28 s), the only simulation on the machine; 30 min 23 s (1733 s of analysis) in CI's signoff run beside the three vco corners, with the same figures |
+| Wall time | 2008 s (33 min 28 s), the only simulation on the machine; 30 min 23 s (1733 s of analysis) in CI's signoff run, the first 18 min beside the three vco corners, with the same figures (runs/signoff.ci.txt) |
 | ngspice analysis time | 1917 s, for a 22 ns first pass and the 600 ns lock run |
 | Time step | trap, 6 ps maximum, 0.1 ps first step |
 | Kit devices | 705: 527 MOSFETs (standard-cell loads counted by their transistors), 12 varactors, 59 MIM capacitors, 107 res_high_po |
