@@ -1,5 +1,6 @@
 bias block: currents, taps, power, start-up and enable
 .include ../netlists/bias.spice
+.include ../netlists/qvco_bias.spice
 .include ../netlists/cml_buf.spice
 .include ../netlists/cp.spice
 .include ../netlists/lpf.spice
@@ -12,11 +13,20 @@ vsupply vdd vbias 0
 xdut vco cmli cmlq cp vb0 vb1 vb2 en vbias 0 bias
 
 * LOADS
-* qvco_bias is not written yet, so its diode PMOS stands in as pfet_01v8_lvt
-* W = 40 um, L = 1 um. The two buffers sit at a 1.1 V tank common mode, and the
-* pump idles at code 2 into the loop filter.
+* ibias_vco feeds the qvco_bias mirror, whose centre taps sit at the tank common mode. The two
+* buffers sit at a 1.1 V tank common mode, and the pump idles at code 2 into the loop filter.
+* Each tap carries the decoupling capacitor that qvco_core puts on it.
 vmvco vcoload vco 0
-xlvco vcoload vcoload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+vcentre centre 0 0.7
+xlvco vcoload centre centre en vdd 0 qvco_bias
+xdec0 vb0 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xdec1 vb1 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xdec2 vb2 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* TAP KICK
+* 40 fC into vb1 at 8 us, about what the four varactor gates on a tap return when the
+* oscillation starts.
+ikick 0 vb1 pwl(0 0 8u 0 8.0002u 40u 8.001u 40u 8.0012u 0)
 vtank tank 0 1.1
 vmcmli cmli cmliload 0
 xbufi tank tank bufip bufin cmliload vdd 0 cml_buf
@@ -53,7 +63,7 @@ let cp_level = 0.95*icp
 set vco_level = "$&vco_level"
 set cp_level = "$&cp_level"
 
-tran 2n 9u
+tran 2n 8.5u 0 2n
 let ivcot = i(vmvco)*1e6
 let icpt = i(vmcp)*1e6
 let icmlit = i(vmcmli)*1e6
@@ -76,7 +86,26 @@ let restart_vco_us = (restart_vco_s - 6.01e-6)*1e6
 let restart_cp_us = (restart_cp_s - 6.01e-6)*1e6
 echo "restart_vco_us = $&restart_vco_us"
 echo "restart_cp_us = $&restart_cp_us"
-meas tran final_vco_ua find ivcot at=8.9u
+meas tran final_vco_ua find ivcot at=7.99u
+
+* KICK
+meas tran kick_vb1_high max v(vb1) from=8u to=8.5u
+meas tran kick_vb1_ref find v(vb1) at=7.99u
+meas tran kick_vco_ref find ivcot at=7.99u
+meas tran kick_cp_ref find icpt at=7.99u
+meas tran kick_cml_ref find icmlit at=7.99u
+let dvco = abs(ivcot - kick_vco_ref)
+let dcp = abs(icpt - kick_cp_ref)
+let dcml = abs(icmlit - kick_cml_ref)
+meas tran kick_vco_max max dvco from=8u to=8.5u
+meas tran kick_cp_max max dcp from=8u to=8.5u
+meas tran kick_cml_max max dcml from=8u to=8.5u
+let kick_vb1_mv = 1000*(kick_vb1_high - kick_vb1_ref)
+let kick_ibias_vco_pct = 100*kick_vco_max/kick_vco_ref
+let kick_ibias_cp_pct = 100*kick_cp_max/kick_cp_ref
+let kick_ibias_cml_pct = 100*kick_cml_max/kick_cml_ref
+let kick_ibias_max_pct = max(max(kick_ibias_vco_pct, kick_ibias_cp_pct), kick_ibias_cml_pct)
+print kick_vb1_mv kick_ibias_vco_pct kick_ibias_cp_pct kick_ibias_cml_pct kick_ibias_max_pct
 rusage
 .endc
 .end

@@ -1,4 +1,4 @@
-cml2cmos duty against trim code, delay, edges, power and pulse-centre shift, in the tank buffer chain
+cml2cmos duty against trim code, delay, edges, power and pulse-centre shift, in the tank buffer chain driven like a tank
 .include ../netlists/bias.spice
 .include ../netlists/cml_buf.spice
 .include ../netlists/cml2cmos.spice
@@ -6,7 +6,10 @@ cml2cmos duty against trim code, delay, edges, power and pulse-centre shift, in 
 .include ../netlists/iq_flop.spice
 .include ../netlists/div4_tspc.spice
 
-.param fvco=3.2g tankcm=1.1 tankswing=0.8 rtank=200 code=32
+* The tank waveform is the oscillator's at tt as the duty bench read it (runs/duty.tt.txt, seed 1):
+* mean of both nodes, fundamental on each node, and the second harmonic that both share.
+.param fvco=3.2g rtank=200 code=32
+.param tankdc=0.626 tankpeak=0.658 tankcm2=0.151 tankphase2=125.6
 vdd vdd 0 {vdd}
 
 * BIAS
@@ -14,13 +17,14 @@ vdd vdd 0 {vdd}
 vbiassupply vdd vddbias 0
 xbias ibvco ibias ibcmlq ibcp vb0 vb1 vb2 vdd vddbias 0 bias
 xlvco ibvco ibvco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xlcmlq ibcmlq ibcmlq 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlcmlq ibcmlq ibcmlq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * TANK AND BUFFER
-* A sinusoid at the tank common mode behind 200 ohm a side stands in for the tank.
-vtankp tankp 0 sin({tankcm} {tankswing/2} {fvco})
-vtankn tankn 0 sin({tankcm} {tankswing/2} {fvco} 0 0 180)
+* Each node behind 200 ohm, starting where the second harmonic crosses zero, so that the
+* coupling capacitors take no common-mode step.
+btankp tankp 0 v={tankdc+tankpeak*sin(2*pi*fvco*time+(pi/4-tankphase2*pi/360))+tankcm2*cos(4*pi*fvco*time+pi/2)}
+btankn tankn 0 v={tankdc-tankpeak*sin(2*pi*fvco*time+(pi/4-tankphase2*pi/360))+tankcm2*cos(4*pi*fvco*time+pi/2)}
 rtankp tankp inp {rtank}
 rtankn tankn inn {rtank}
 xbuf inp inn outp outn ibias vdd 0 cml_buf
@@ -62,28 +66,27 @@ xdiv divclk div4 div4b vdd 0 div4_tspc
 .ic v(xdet0.n1)={vdd/2} v(avg0)={vdd/2} v(xdet180.n1)={vdd/2} v(avg180)={vdd/2}
 
 .options method=trap
-.tran 1p 4.2n 0 1p
 
 .control
-* Each code is one run from the same start. Figures are taken over four whole
-* cycles from 2.5 ns, by interpolated crossings.
+* Each code is one run of 8 ns from the same start, which lets the coupling settle.
+* Figures are taken over the last four whole cycles, by interpolated crossings.
 let per = 312.5e-12
-foreach c 0 31 32 33 63
+foreach c 0 16 31 32 33 48 63
   alterparam code = $c
   reset
-  tran 1p 4.2n 0 1p
-  meas tran vsup avg v(vdd) from=2.5n to=3.75n
+  tran 1p 8n 0 1p
+  meas tran vsup avg v(vdd) from=6n to=7.25n
   let half = vsup/2
   let lo = 0.1*vsup
   let hi = 0.9*vsup
   let bufdiff = v(outp)-v(outn)
 
   * clk0 edges and duty
-  meas tran r1 when v(clk0)=$&half rise=1 td=2.5n
-  meas tran r2 when v(clk0)=$&half rise=2 td=2.5n
-  meas tran r3 when v(clk0)=$&half rise=3 td=2.5n
-  meas tran r4 when v(clk0)=$&half rise=4 td=2.5n
-  meas tran r5 when v(clk0)=$&half rise=5 td=2.5n
+  meas tran r1 when v(clk0)=$&half rise=1 td=6n
+  meas tran r2 when v(clk0)=$&half rise=2 td=6n
+  meas tran r3 when v(clk0)=$&half rise=3 td=6n
+  meas tran r4 when v(clk0)=$&half rise=4 td=6n
+  meas tran r5 when v(clk0)=$&half rise=5 td=6n
   meas tran f1 when v(clk0)=$&half fall=1 td=$&r1
   meas tran f2 when v(clk0)=$&half fall=2 td=$&r1
   meas tran f3 when v(clk0)=$&half fall=3 td=$&r1
@@ -114,6 +117,12 @@ foreach c 0 31 32 33 63
   if $c = 31
     set duty31 = "$&duty"
   end
+  if $c = 16
+    set centre16 = "$&centredelay"
+  end
+  if $c = 48
+    set centre48 = "$&centredelay"
+  end
   if $c = 63
     set duty63 = "$&duty"
     set centre63 = "$&centredelay"
@@ -127,10 +136,15 @@ foreach c 0 31 32 33 63
     echo "delay_fall_ps = $&delayfall"
     echo "delay_centre_ps = $&centredelay"
 
+    * mean of clk0 against its duty at the vdd/2 crossings, which the duty detector sees
+    meas tran level avg v(clk0) from=$&r1 to=$&r5
+    let edge = 100*level/vsup - duty
+    echo "edge_offset_pct = $&edge"
+
     * edges, 10 to 90 %
-    meas tran t10r when v(clk0)=$&lo rise=1 td=2.5n
+    meas tran t10r when v(clk0)=$&lo rise=1 td=6n
     meas tran t90r when v(clk0)=$&hi rise=1 td=$&t10r
-    meas tran t90f when v(clk0)=$&hi fall=1 td=2.5n
+    meas tran t90f when v(clk0)=$&hi fall=1 td=6n
     meas tran t10f when v(clk0)=$&lo fall=1 td=$&t90f
     let trise = (t90r-t10r)*1e12
     let tfall = (t10f-t90f)*1e12
@@ -138,7 +152,7 @@ foreach c 0 31 32 33 63
     echo "fall_ps = $&tfall"
 
     * power of the converter under test, loads charged through it
-    meas tran iconv avg i(vconv0) from=2.5n to=3.75n
+    meas tran iconv avg i(vconv0) from=6n to=7.25n
     let pconv = iconv*vsup*1e3
     echo "power_mw = $&pconv"
 
@@ -160,6 +174,8 @@ let shift = $centre63 - $centre0
 echo "step_down_pct = $&stepdown"
 echo "step_up_pct = $&stepup"
 echo "centre_shift_ps = $&shift"
+let shiftmid = $centre48 - $centre16
+echo "centre_shift_mid_ps = $&shiftmid"
 rusage
 .endc
 

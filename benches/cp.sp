@@ -42,6 +42,8 @@ set vh = "$&vhigh"
 set worst = 0
 
 * CURRENT TABLES
+* Each switch state is one DC sweep of out in 50 mV steps from 0.40 to 1.30 V,
+* so points 3 to 15 are the lock window of 0.55 to 1.15 V.
 foreach c1 0 1
   foreach c0 0 1
     let codev = 2*$c1 + $c0
@@ -50,39 +52,42 @@ foreach c1 0 1
     let s1 = $c1*$vh
     alter vsel0 dc = $&s0
     alter vsel1 dc = $&s1
-    set worst_code = 0
-    foreach mv 400 550 850 1150 1300
-      let vo = $mv/1000
-      alter vout dc = $&vo
-      alter @vupa[pulse] = [ $vh $vh 10n 30p 30p 100p 10n ]
-      alter @vupb[pulse] = [ 0 0 10n 30p 30p 100p 10n ]
-      alter @vdna[pulse] = [ 0 0 10n 30p 30p 100p 10n ]
-      alter @vdnb[pulse] = [ $vh $vh 10n 30p 30p 100p 10n ]
-      op
-      let iupv = i(vout)*1e6
-      set iup = "$&iupv"
-      alter @vupa[pulse] = [ 0 0 10n 30p 30p 100p 10n ]
-      alter @vupb[pulse] = [ $vh $vh 10n 30p 30p 100p 10n ]
-      alter @vdna[pulse] = [ $vh $vh 10n 30p 30p 100p 10n ]
-      alter @vdnb[pulse] = [ 0 0 10n 30p 30p 100p 10n ]
-      op
-      let idn = -i(vout)*1e6
-      echo "up_c{$code}_{$mv}mv_ua = $iup"
-      echo "dn_c{$code}_{$mv}mv_ua = $&idn"
-      if ($mv > 500) & ($mv < 1200)
-        let mismatch = abs(200*($iup - idn)/($iup + idn))
-        if mismatch > $worst_code
-          set worst_code = "$&mismatch"
-        end
-      end
+    alter @vupa[pulse] = [ $vh $vh 10n 30p 30p 100p 10n ]
+    alter @vupb[pulse] = [ 0 0 10n 30p 30p 100p 10n ]
+    alter @vdna[pulse] = [ 0 0 10n 30p 30p 100p 10n ]
+    alter @vdnb[pulse] = [ $vh $vh 10n 30p 30p 100p 10n ]
+    dc vout 0.4 1.3 0.05
+    let iup = i(vout)*1e6
+    set upplot = $curplot
+    alter @vupa[pulse] = [ 0 0 10n 30p 30p 100p 10n ]
+    alter @vupb[pulse] = [ $vh $vh 10n 30p 30p 100p 10n ]
+    alter @vdna[pulse] = [ $vh $vh 10n 30p 30p 100p 10n ]
+    alter @vdnb[pulse] = [ 0 0 10n 30p 30p 100p 10n ]
+    dc vout 0.4 1.3 0.05
+    let idn = -i(vout)*1e6
+    let iup = {$upplot}.iup
+    if length(idn) ne 19
+      echo "cp bench: the DC sweep gave an unexpected number of points"
+      quit 1
     end
-    echo "mismatch_c{$code}_pct = $worst_code"
-    if $worst_code > $worst
-      set worst = "$worst_code"
+    foreach point 0 3 9 15 18
+      let mv = 400 + 50*$point
+      set mvs = "$&mv"
+      let upv = iup[$point]
+      let dnv = idn[$point]
+      echo "up_c{$code}_{$mvs}mv_ua = $&upv"
+      echo "dn_c{$code}_{$mvs}mv_ua = $&dnv"
+    end
+    let mismatch = abs(200*(iup - idn)/(iup + idn))
+    let window = mismatch[3,15]
+    let worst_code = vecmax(window)
+    echo "mismatch_c{$code}_pct = $&worst_code"
+    if worst_code > $worst
+      set worst = "$&worst_code"
     end
   end
 end
-echo "mismatch_worst_pct = $worst"
+echo "mismatch_max_pct = $worst"
 
 * POWER AND ENABLE
 alter vsel0 dc = 0
@@ -113,7 +118,7 @@ alter ven dc = $vh
 alter vsel0 dc = 0
 
 * LOCKED PULSE PAIR
-* Up and down pulses of 100 ps repeat every 10 ns, and the third period is integrated.
+* Up and down pulses of 100 ps repeat every 10 ns, and the second period is integrated.
 alter @vupa[pulse] = [ 0 $vh 10n 30p 30p 100p 10n ]
 alter @vupb[pulse] = [ $vh 0 10n 30p 30p 100p 10n ]
 alter @vdna[pulse] = [ 0 $vh 10n 30p 30p 100p 10n ]
@@ -121,8 +126,8 @@ alter @vdnb[pulse] = [ $vh 0 10n 30p 30p 100p 10n ]
 foreach mv 550 850 1150
   let vo = $mv/1000
   alter vout dc = $&vo
-  tran 2p 40n
-  meas tran charge integ i(vout) from=29n to=39n
+  tran 2p 30n
+  meas tran charge integ i(vout) from=19n to=29n
   let charge_fc = charge*1e15
   let offset_ps = charge_fc/0.25
   echo "charge_{$mv}mv_fc = $&charge_fc"

@@ -17,17 +17,16 @@ cwire clk 0 40f $ wire
 xdet clk avg mid vdd 0 duty_det
 .ends
 
-* FOUR PHASES
+* THREE PHASES
 * clk90 rises and clk270 falls lead after clk0 rises, so lead = per/4 is I
 * ahead, lead = -per/4 is Q ahead, and the sweep moves the crossing of d and
-* dref through the edge of clk0.
+* dref through the edge of clk0. clk180 reaches nothing the flop sees and is
+* left out.
 v0 s0 0 pulse(0 {vdd} {per} {tedge} {tedge} {per/2-tedge} {per})
 v90 s90 0 pulse(0 {vdd} {per+lead} {tedge} {tedge} {per/2-tedge} {per})
-v180 s180 0 pulse(0 {vdd} {per/2} {tedge} {tedge} {per/2-tedge} {per})
 v270 s270 0 pulse(0 {vdd} {per/2+lead} {tedge} {tedge} {per/2-tedge} {per})
 x0 s0 clk0 vdd phase
 x90 s90 clk90 vdd phase
-x180 s180 clk180 vdd phase
 x270 s270 clk270 vdd phase
 
 * FLOP
@@ -38,7 +37,7 @@ xsync q 0 0 vdd vdd qsync sky130_fd_sc_hd__inv_1
 .ic v(q)={qstart}
 
 .options method=trap
-.tran 2p 2.3n 0 2p
+.tran 3p 2.05n 0 3p
 
 .control
 * Vectors made before the first run live in the constant plot, so they are
@@ -53,6 +52,8 @@ let lo = 0
 let hi = 0
 let offlo = 0
 let offhi = 0
+let off_q_lead = 0
+let off_i_lead = 0
 let ends_ok = 1
 let n = 0
 let flip_0 = 0
@@ -63,7 +64,7 @@ let qinit = 0
 * PHASE ORDER
 * Each run starts with q opposite to the expected answer and is read at the
 * fifth clk0 edge. The decision time runs from clk0 crossing vdd/2 to rnb
-* crossing it.
+* crossing it. These two runs are also the ends of the aperture sweep.
 alterparam lead = 78.125p
 alterparam qstart = 0
 reset
@@ -79,6 +80,9 @@ meas tran qi find v(q) at=$&tread
 let q_i_lead = qi gt half
 meas tran iflop avg i(vflop) from=$&tclk2 to=$&tclk5
 let power = 1e6 * iflop * vsupply
+let tfrom = tclk5 - 100p
+meas tran tcross when v(clk270)=v(clk90) from=$&tfrom
+let off_i_lead = 1e12 * (tcross - tclk5)
 alterparam lead = -78.125p
 alterparam qstart = $&vsupply
 reset
@@ -87,31 +91,29 @@ meas tran tclk5 when v(clk0)=$&half rise=5
 let tread = tclk5 + 250p
 meas tran qq find v(q) at=$&tread
 let q_q_lead = qq gt half
+let tfrom = tclk5 - 100p
+meas tran tcross when v(clk270)=v(clk90) from=$&tfrom
+let off_q_lead = 1e12 * (tcross - tclk5)
+let ends_ok = (q_i_lead eq 1) * (q_q_lead eq 0)
 echo "q_i_lead = $&q_i_lead"
 echo "q_q_lead = $&q_q_lead"
 echo "decision_ps = $&decision"
 echo "power_uw = $&power"
 
 * APERTURE
-* Bisection on lead, once with q starting low and once high, read at the
-* fifth clk0 edge. The flip point is the time from clk0 crossing vdd/2 to d
-* and dref crossing each other, at the pins.
+* Bisection on lead between the two phase-order runs, once with q starting
+* low and once high, read at the fifth clk0 edge. The flip point is the time
+* from clk0 crossing vdd/2 to d and dref crossing each other, at the pins.
 foreach start 0 1
-  let lo = -70p
-  let hi = 70p
+  let lo = -78.125p
+  let hi = 78.125p
+  let offlo = off_q_lead
+  let offhi = off_i_lead
   let n = 0
   let qinit = $start * 2 * half
   alterparam qstart = $&qinit
-  while n lt 10
-    if n eq 0
-      let trial = lo
-    else
-      if n eq 1
-        let trial = hi
-      else
-        let trial = (lo + hi) / 2
-      end
-    end
+  while n lt 8
+    let trial = (lo + hi) / 2
     alterparam lead = $&trial
     reset
     run
@@ -121,22 +123,12 @@ foreach start 0 1
     let tread = tclk + 250p
     meas tran qv find v(q) at=$&tread
     let offset = 1e12 * (tcross - tclk)
-    if n eq 0
-      let offlo = offset
-      let ends_ok = ends_ok * (qv lt half)
+    if qv gt half
+      let hi = trial
+      let offhi = offset
     else
-      if n eq 1
-        let offhi = offset
-        let ends_ok = ends_ok * (qv gt half)
-      else
-        if qv gt half
-          let hi = trial
-          let offhi = offset
-        else
-          let lo = trial
-          let offlo = offset
-        end
-      end
+      let lo = trial
+      let offlo = offset
     end
     let n = n + 1
   end

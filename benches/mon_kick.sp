@@ -45,11 +45,11 @@ set filetype=binary
 foreach state 1 0
   alterparam monon = $state
   reset
-  tran 5p 260n 0 10p
+  tran 5p 200n 0 50p
 
   * LAST TEN CYCLES
   let fref = 100e6
-  let tend = 260n
+  let tend = 200n
   let tstart = tend - 10 / fref
   meas tran vmax max v(vctrl) from=$&tstart to=$&tend
   meas tran vmin min v(vctrl) from=$&tstart to=$&tend
@@ -62,7 +62,7 @@ foreach state 1 0
   * FIRST HARMONIC AND SPUR AT 100 MHZ/V
   linearize v(vctrl)
   let fref = 100e6
-  let window = (time ge $tstart) & (time le 260n)
+  let window = (time ge $tstart) & (time le 200n)
   let phase = 2 * pi * fref * time
   let a1 = 2 * mean(window * v(vctrl) * cos(phase)) / mean(window)
   let b1 = 2 * mean(window * v(vctrl) * sin(phase)) / mean(window)
@@ -81,5 +81,6 @@ foreach state 1 0
   end
   destroy all
 end
+rusage everything
 .endc
 .end

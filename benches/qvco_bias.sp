@@ -30,7 +30,7 @@ cbip ip 0 14f
 cbin in 0 14f
 cbqp qp 0 14f
 cbqn qn 0 14f
-.ic v(ip)=0.86 v(in)=0.84
+ikick 0 ip pwl(0 0 20p 0 70p 1m 120p 0) $ 50 fC start
 
 .options method=trap klu itl1=500 gminsteps=0 itl4=40
 
@@ -49,7 +49,7 @@ echo "v_ti = $&v_ti"
 echo "v_ibias = $&v_ibias"
 
 * OSCILLATING
-tran 0.1p 12n 0 2.8p
+tran 0.03p 12n 0 2.8p
 meas tran i_ti_osc avg i(vmeasi) from=8n to=12n
 meas tran i_tq_osc avg i(vmeasq) from=8n to=12n
 meas tran i_supply avg i(vsupply) from=8n to=12n

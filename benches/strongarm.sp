@@ -1,8 +1,8 @@
-strongarm decisions, delay, kickback and power
+strongarm offset, decisions, delay, kickback and power
 .include ../netlists/strongarm.spice
 
 * 19.1 um of res_high_po at 0.35 um is 20 kohm.
-.param rsrc_l=19.1
+.param rsrc_l=19.1 seq=1 ofs900=0 ofs550=0
 vdd vdd 0 {vdd}
 
 * CLOCK
@@ -11,23 +11,28 @@ vclk clksrc 0 pulse({vdd} 0 5n 50p 50p 4.95n 10n)
 xclk clksrc 0 0 vdd vdd clk sky130_fd_sc_hd__clkinv_2
 
 * INPUTS
-* One decision a cycle, each opposite to the one before so that the latch
-* always has to flip: +1, -1, +0.5, -0.5, +1, -0.5, +0.5 and -1 mV.
-* The difference changes 4 ns before each rising clock edge.
-vdm dm 0 pwl(0 1m 11n 1m 11.01n -1m 21n -1m 21.01n 0.5m 31n 0.5m 31.01n -0.5m
-+ 41n -0.5m 41.01n 1m 51n 1m 51.01n -0.5m 61n -0.5m 61.01n 0.5m 71n 0.5m 71.01n -1m)
-vcm900 cm900 0 0.9
-vcm850 cm850 0 0.85
-ep900 sp900 cm900 dm 0 0.5
-en900 sn900 cm900 dm 0 -0.5
-ep850 sp850 cm850 dm 0 0.5
-en850 sn850 cm850 dm 0 -0.5
+* Each comparator sees a difference of ofs (its threshold, once found) plus seq times dm, at
+* the duty detector's common mode (0.9 V) or the low monitor threshold (0.55 V). dm makes one
+* decision a cycle, each opposite to the one before: +8, -8, +4, -4, +8, -4, +4 and -8 mV. It
+* changes 1.5 ns after each rising clock edge, so that the inputs settle for 8.5 ns.
+vdm dm 0 pwl(0 8m 6.5n 8m 6.51n -8m 16.5n -8m 16.51n 4m 26.5n 4m 26.51n -4m
++ 36.5n -4m 36.51n 8m 46.5n 8m 46.51n -4m 56.5n -4m 56.51n 4m 66.5n 4m 66.51n -8m)
+bsp900 sp900 0 v={0.9 + (seq*v(dm) + ofs900)/2}
+bsn900 sn900 0 v={0.9 - (seq*v(dm) + ofs900)/2}
+bsp550 sp550 0 v={0.55 + (seq*v(dm) + ofs550)/2}
+bsn550 sn550 0 v={0.55 - (seq*v(dm) + ofs550)/2}
 
-* 20 KOHM SOURCES
+* SOURCES
+* 20 kohm and 0.2 pF on each input, the output of duty_det. The monitor's inputs carry 0.9 pF
+* or more (C2 and the vctrl_ref taps), so this is the weakest source the comparator sees.
 xrp900 sp900 inp900 0 sky130_fd_pr__res_high_po w=0.35 l={rsrc_l}
 xrn900 sn900 inn900 0 sky130_fd_pr__res_high_po w=0.35 l={rsrc_l}
-xrp850 sp850 inp850 0 sky130_fd_pr__res_high_po w=0.35 l={rsrc_l}
-xrn850 sn850 inn850 0 sky130_fd_pr__res_high_po w=0.35 l={rsrc_l}
+xrp550 sp550 inp550 0 sky130_fd_pr__res_high_po w=0.35 l={rsrc_l}
+xrn550 sn550 inn550 0 sky130_fd_pr__res_high_po w=0.35 l={rsrc_l}
+xcp900 inp900 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcn900 inn900 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcp550 inp550 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcn550 inn550 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * SOURCE RESISTANCE AT THIS CORNER
 vrsrc vdd rsrc 0
@@ -38,31 +43,78 @@ xrsrc rsrc 0 0 sky130_fd_pr__res_high_po w=0.35 l={rsrc_l}
 * loaded by an inverter in place of the logic's flop.
 vsup900 vdd vdd900 0
 x900 inp900 inn900 clk outp900 outn900 vdd900 0 strongarm
-x850 inp850 inn850 clk outp850 outn850 vdd 0 strongarm
+x550 inp550 inn550 clk outp550 outn550 vdd 0 strongarm
 xlp900 outp900 0 0 vdd vdd nlp900 sky130_fd_sc_hd__inv_1
 xln900 outn900 0 0 vdd vdd nln900 sky130_fd_sc_hd__inv_1
-xlp850 outp850 0 0 vdd vdd nlp850 sky130_fd_sc_hd__inv_1
-xln850 outn850 0 0 vdd vdd nln850 sky130_fd_sc_hd__inv_1
+xlp550 outp550 0 0 vdd vdd nlp550 sky130_fd_sc_hd__inv_1
+xln550 outn550 0 0 vdd vdd nln550 sky130_fd_sc_hd__inv_1
 
-.ic v(outp900)=0 v(outn900)={vdd} v(outp850)=0 v(outn850)={vdd}
+.ic v(outp900)=0 v(outn900)={vdd} v(outp550)=0 v(outn550)={vdd}
 .options method=trap
-.tran 5p 80n 0 5p
 
 .control
-run
+
+* OFFSET
+* Ten halvings of a 40 mV window for each comparator. Each trial holds its difference for three
+* decisions, at 5, 15 and 25 ns, and reads the last at 29 ns, so the threshold includes what the
+* comparator and its source keep of the earlier decisions. offset_mv is the one that matters for
+* the duty detector; the 0.55 V one shows that the low monitor still resolves.
+let low900 = -20m
+let high900 = 20m
+let low550 = -20m
+let high550 = 20m
+let try900 = 0
+let try550 = 0
+let step = 0
+alterparam seq = 0
+while step lt 10
+  let try900 = (low900 + high900) / 2
+  let try550 = (low550 + high550) / 2
+  alterparam ofs900 = $&try900
+  alterparam ofs550 = $&try550
+  reset
+  tran 5p 30n 0 5p
+  let half = v(vdd)[0] / 2
+  meas tran dec900 find v(outp900) at=29n
+  meas tran dec550 find v(outp550) at=29n
+  if dec900 gt half
+    let high900 = try900
+  else
+    let low900 = try900
+  end
+  if dec550 gt half
+    let high550 = try550
+  else
+    let low550 = try550
+  end
+  let step = step + 1
+end
+let offset900 = (low900 + high900) / 2
+let offset550 = (low550 + high550) / 2
+let offset_mv = 1000 * offset900
+let offset_550_mv = 1000 * offset550
+echo "offset_mv = $&offset_mv"
+echo "offset_550_mv = $&offset_550_mv"
+
+* DECISIONS
+* The sequence runs about each comparator's own threshold.
+alterparam seq = 1
+alterparam ofs900 = $&offset900
+alterparam ofs550 = $&offset550
+reset
+tran 5p 80n 0 5p
 meas tran vsupply find v(vdd) at=50n
 let half = vsupply / 2
 
-* DECISIONS AND DELAY
 * Expected outp: 1 0 1 0 1 0 1 0.
 let wrong = 0
 let worst_delay = 0
-foreach cm 900 850
+foreach cm 900 550
   let k = 0
-  foreach name p1 m1 p05 m05 p1b m05b p05b m1b
+  foreach name p8 m8 p4 m4 p8b m4b p4b m8b
     let k = k + 1
     let tedge = 10n * k - 5n
-    let tread = tedge + 4n
+    let tread = tedge + 4.9n
     let tfrom = tedge - 1n
     meas tran tclk when v(clk)=$&half rise=1 from=$&tfrom
     meas tran tout when v(outp$cm)=$&half cross=1 from=$&tclk
@@ -83,7 +135,7 @@ echo "wrong_decisions = $&wrong"
 echo "delay_ps = $&worst_delay"
 
 * KICKBACK
-* Seen at the comparator's inputs behind the 20 kohm sources.
+* Seen at the comparator's inputs, on 20 kohm and 0.2 pF.
 let kcm = (v(inp900) + v(inn900) - v(sp900) - v(sn900)) / 2
 let kdiff = v(inp900) - v(inn900) - v(sp900) + v(sn900)
 let kick_cm = 1000 * vecmax(abs(kcm))

@@ -16,14 +16,15 @@ donq all-transistor loop at lock
 .include ../netlists/strongarm.spice
 .include ../netlists/duty_det.spice
 .include ../netlists/iq_flop.spice
+.include ../netlists/iq_dummy.spice
 .include ../netlists/donq.spice
 
 * PRESET
+* Band 8 holds 32 x 97.5 MHz nearest 0.85 V in the vco bench's settled table. The preset is read
+* from that table at 3.1227 GHz, because the 6 ps step here runs the tank 0.087 % slower than the
+* bench's 3 ps step (doc/notes/tloop-preset.md).
 .param fref=97.5e6 tedge=200p
-* Band 6 reaches 32 x 97.5 MHz at 0.955 V in the vco bench, 6 to 10 ns after its start, but the
-* loop holds it near 1.008 V once the taps have settled (runs/tloop.tt.md). Starting at 0.955 V
-* added a 5 MHz frequency step, whose slow tail kept the error above 25 ps for the whole run.
-.param vpreset=1.008
+.param vpreset=1.042
 .param trelease=4n
 .param tref=20n
 
@@ -37,11 +38,12 @@ cpad ref_in 0 1p
 
 * STATIC CONTROLS
 vb0 b0 0 0
-vb1 b1 0 {vdd}
-vb2 b2 0 {vdd}
-vb3 b3 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 {vdd}
+* Pump code 0, the PUMP reset value
 vcpsel0 cpsel0 0 0
-vcpsel1 cpsel1 0 {vdd}
+vcpsel1 cpsel1 0 0
 ven en 0 {vdd}
 vhold hold 0 0
 vholdb holdb 0 {vdd}
@@ -105,11 +107,11 @@ alterparam tref = $&tref_locked
 reset
 
 * LOCK RUN
-tran 0.1p 0.6u 0 6p
+tran 0.1p 1.0u 0 6p
 let refp = v(xip.refp)
 let fbp = v(fb_clk)
 write tloop.raw refp fbp vctrl
-meas tran supply avg i(vdd) from=0.5487u to=0.6u
+meas tran supply avg i(vdd) from=0.9487u to=1.0u
 let power_mw = -supply * v(vdd)[0] * 1e3
 let half = v(vdd)[0] / 2
 echo "first_fb_ns = $first_fb_ns"

@@ -1,4 +1,4 @@
-vco tuning bench: 16 bands over vctrl 0.4 to 1.3 V
+vco tuning bench: 16 bands, one vctrl staircase each from 0.4 to 1.3 V, settled reads
 .include ../netlists/qvco_core.spice
 .include ../netlists/qvco_coils.spice
 .include ../netlists/qvco_bias.spice
@@ -14,7 +14,8 @@ xbias ibias ibcmli ibcmlq ibcp vb0 vb1 vb2 en vdd 0 bias
 xcpload ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ stands in for the pump's input diode
 
 * CONTROLS
-vc vctrl 0 0.85
+* 18 ns at 0.4 V for the start, then 12 ns at each level after a 0.5 ns ramp
+vc vctrl 0 pwl(0 0.4 18n 0.4 18.5n 0.55 30n 0.55 30.5n 0.7 42n 0.7 42.5n 0.85 54n 0.85 54.5n 1.0 66n 1.0 66.5n 1.15 78n 1.15 78.5n 1.3)
 vbi0 bi0 0 0
 vbi1 bi1 0 0
 vbi2 bi2 0 0
@@ -37,11 +38,10 @@ coqp oqp 0 26f
 coqn oqn 0 26f
 
 * START
-* The I tank starts from a small offset. The Q tank is left alone, so each point also shows the
-* directivity pulling Q into place behind I.
-.ic v(ip)=0.86 v(in)=0.84
+* A 50 fC kick into ip starts the I tank, and the directivity pulls Q in behind it.
+ikick 0 ip pwl(0 0 20p 0 70p 1m 120p 0)
 
-.options method=trap klu itl1=500 gminsteps=0 itl4=40
+.options method=trap klu itl1=500 gminsteps=0 itl4=40 noinit
 
 .control
 set noaskquit
@@ -53,105 +53,183 @@ destroy all
 setplot const
 let vdd_level = $supply_text
 
-let freq = unitvec(160)
+* SETTLING WINDOWS
+* Each level is read in three windows of six cycles, started 2.8 ns apart and ending with
+* the level. The drift between them and its ratio give the time constant and the remainder
+* to the final value. A ratio outside (0, rmax) is taken as rmax, a 50 ns time constant, ten
+* times the slowest settling seen after a step (the varactor gates and taps).
+let level_end = vector(7)*12e-9 + 18e-9
+let window = 2.8e-9
+let cycles = 6
+let rmax = exp(-window/50e-9)
+let iq = 0
+
+let freq = unitvec(112)
+let rem = unitvec(112)
+let tau = unitvec(112)
+let fmax_band = unitvec(16)
+
+* TIME STEP
+* 100 steps a cycle of the band above, which is faster than the band being run, and 2.7 ps for
+* band 0.
+let step_max = 2.7e-12
+
 let index = 0
+let b = 0
 foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let code = $band
   let bit0 = vdd_level * (code - 2*floor(code/2))
   let bit1 = vdd_level * (floor(code/2) - 2*floor(code/4))
   let bit2 = vdd_level * (floor(code/4) - 2*floor(code/8))
   let bit3 = vdd_level * floor(code/8)
-  foreach tag 04 05 06 07 08 09 10 11 12 13
-    let level = $tag / 10
-    reset
-    alter vbi0 dc = $&bit0
-    alter vbq0 dc = $&bit0
-    alter vbi1 dc = $&bit1
-    alter vbq1 dc = $&bit1
-    alter vbi2 dc = $&bit2
-    alter vbq2 dc = $&bit2
-    alter vbi3 dc = $&bit3
-    alter vbq3 dc = $&bit3
-    alter vc dc = $&level
+  set step_text = "$&step_max"
+  reset
+  alter vbi0 dc = $&bit0
+  alter vbq0 dc = $&bit0
+  alter vbi1 dc = $&bit1
+  alter vbq1 dc = $&bit1
+  alter vbi2 dc = $&bit2
+  alter vbq2 dc = $&bit2
+  alter vbi3 dc = $&bit3
+  alter vbq3 dc = $&bit3
 
-    * A first step of 1 fs avoids a Newton failure in the varactor model that longer first steps hit.
-    tran 0.1p 11n 0 2.8p
-    let vi = v(ip) - v(in)
-    meas tran t_start when vi=0 rise=1 td=6n
-    meas tran t_stop when vi=0 rise=13 td=6n
-    let period12 = t_stop - t_start
-    set pval = "$&period12"
-    setplot const
-    let freq[index] = 12 / $pval / 1e9
-    let point = freq[index]
-    echo "f_b{$band}_v{$tag} = $&point"
+  * A first step of 0.3 fs avoids a Newton failure in the varactor model that longer first steps hit.
+  tran 0.03p 90n 0 $step_text
+  rusage time
+  let vi = v(ip) - v(in)
+  let vq = v(qp) - v(qn)
+
+  let k = 0
+  while k < 7
+    let ends = const.level_end[k]
+    let start_a = ends - 3*const.window
+    let start_b = ends - 2*const.window
+    let start_c = ends - const.window
+    meas tran span_a trig vi val=0 rise=1 td=$&start_a targ vi val=0 rise=7 td=$&start_a
+    meas tran span_b trig vi val=0 rise=1 td=$&start_b targ vi val=0 rise=7 td=$&start_b
+    meas tran span_c trig vi val=0 rise=1 td=$&start_c targ vi val=0 rise=7 td=$&start_c
+    let fa = const.cycles/span_a
+    let fb = const.cycles/span_b
+    let fc = const.cycles/span_c
+    let d1 = fb - fa
+    let d2 = fc - fb
+    let r = const.rmax
+    if abs(d1) > 0
+      let ratio = d2/d1
+      if ratio > 0 & ratio < const.rmax
+        let r = ratio
+      end
+    end
+    let point = const.index
+    let const.freq[point] = fc/1e9
+    let const.rem[point] = abs(d2)*r/(1 - r)/1e6
+    let const.tau[point] = -const.window/ln(r)*1e9
+    if $band = 08
+      if k = 3
+        meas tran period trig vi val=0 rise=1 td=$&start_c targ vi val=0 rise=2 td=$&start_c
+        meas tran delay trig vi val=0 rise=1 td=$&start_c targ vq val=0 rise=2 td=$&start_c
+        let lag = delay - period*floor(delay/period)
+        let const.iq = 360*lag/period
+      end
+    end
+    let const.index = const.index + 1
+    let k = k + 1
+  end
+  setplot const
+  destroy all
+  let base = 7*b
+  let fmax_band[b] = vecmax(freq[base,base+6])
+  let step_max = 1/(100*fmax_band[b]*1e9)
+  if step_max > 3e-12
+    let step_max = 3e-12
+  end
+  let b = b + 1
+end
+
+* POINTS
+let index = 0
+foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  foreach tag 0400 0550 0700 0850 1000 1150 1300
+    let f_b{$band}_v{$tag} = freq[index]
+    print f_b{$band}_v{$tag}
     let index = index + 1
-    destroy all
   end
 end
 
 * FIGURES
+* Grid points 1 to 5 are 0.55 to 1.15 V, the window that the logic accepts for a lock point.
 let fmin = unitvec(16)
 let fmax = unitvec(16)
+let wmin = unitvec(16)
+let wmax = unitvec(16)
 let kmin = unitvec(16)
 let kmax = unitvec(16)
 let rising = 0
 let b = 0
 while b < 16
-  let base = 10*b
-  let fmin[b] = vecmin(freq[base,base+9])
-  let fmax[b] = vecmax(freq[base,base+9])
-  let slope = 1e4*(freq[base+2,base+8] - freq[base+1,base+7])
+  let base = 7*b
+  let fmin[b] = vecmin(freq[base,base+6])
+  let fmax[b] = vecmax(freq[base,base+6])
+  let wmin[b] = vecmin(freq[base+1,base+5])
+  let wmax[b] = vecmax(freq[base+1,base+5])
+  let slope = 1e3*(freq[base+2,base+5] - freq[base+1,base+4])/0.15
   let kmin[b] = vecmin(slope)
   let kmax[b] = vecmax(slope)
-  let steps = freq[base+1,base+9] - freq[base,base+8]
+  let steps = freq[base+1,base+6] - freq[base,base+5]
   if vecmin(steps) > 0
     let rising = rising + 1
   end
   let b = b + 1
 end
 let overlap = unitvec(15)
+let win_overlap = unitvec(15)
 let b = 0
 while b < 15
-  let common = fmax[b+1] - fmin[b]
   let narrow = min(fmax[b] - fmin[b], fmax[b+1] - fmin[b+1])
-  let overlap[b] = common / narrow
+  let overlap[b] = (fmax[b+1] - fmin[b])/narrow
+  let narrow = min(wmax[b] - wmin[b], wmax[b+1] - wmin[b+1])
+  let win_overlap[b] = (wmax[b+1] - wmin[b])/narrow
   let b = b + 1
 end
 let f_low = vecmin(fmin)
 let f_high = vecmax(fmax)
 let overlap_min = vecmin(overlap)
-echo "f_low_ghz = $&f_low"
-echo "f_high_ghz = $&f_high"
-echo "overlap_min_frac = $&overlap_min"
-echo "rising_bands = $&rising"
+let f_low_win = vecmin(wmin)
+let f_high_win = vecmax(wmax)
+let win_overlap_min = vecmin(win_overlap)
+let settle_rem = vecmax(rem)
+let worst = 0
+let p = 0
+while p < 112
+  if rem[p] = settle_rem
+    let worst = p
+  end
+  let p = p + 1
+end
+let settle_tau = tau[worst]
+let f_low_ghz = f_low
+let f_high_ghz = f_high
+let overlap_min_frac = overlap_min
+let f_low_win_ghz = f_low_win
+let f_high_win_ghz = f_high_win
+let win_overlap_min_frac = win_overlap_min
+let rising_bands = rising
+let settle_rem_mhz = settle_rem
+let settle_tau_ns = settle_tau
+let iq_phase_deg = iq
+print f_low_ghz f_high_ghz overlap_min_frac f_low_win_ghz f_high_win_ghz win_overlap_min_frac
+print rising_bands settle_rem_mhz settle_tau_ns iq_phase_deg
 let b = 0
 foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-  let low = fmin[b]
-  let high = fmax[b]
-  let kvco_low = kmin[b]
-  let kvco_high = kmax[b]
-  echo "fmin_b$band = $&low"
-  echo "fmax_b$band = $&high"
-  echo "kvco_min_b$band = $&kvco_low"
-  echo "kvco_max_b$band = $&kvco_high"
+  let fmin_b$band = fmin[b]
+  let fmax_b$band = fmax[b]
+  let kvco_min_b$band = kmin[b]
+  let kvco_max_b$band = kmax[b]
+  let settle_rem_b$band = vecmax(rem[7*b,7*b+6])
+  print fmin_b$band fmax_b$band kvco_min_b$band kvco_max_b$band settle_rem_b$band
   let b = b + 1
 end
-
-* QUADRATURE
-reset
-alter vbi3 dc = $&vdd_level
-alter vbq3 dc = $&vdd_level
-alter vc dc = 0.85
-tran 0.1p 16n 0 2.8p
-let vi = v(ip) - v(in)
-let vq = v(qp) - v(qn)
-meas tran t_i when vi=0 rise=1 td=12n
-meas tran t_i2 when vi=0 rise=2 td=12n
-meas tran t_q when vq=0 rise=1 td=$&t_i
-let iq = 360 * (t_q - t_i) / (t_i2 - t_i)
-echo "iq_phase_deg = $&iq"
-rusage time
+rusage totalcputime
 .endc
 
 .end

@@ -48,16 +48,17 @@ echo "ladder_uw = $&power"
 
 * HOLD SETTLING
 * Settling is counted from the hold edge to the last time vctrl leaves a 2 mV band
-* around the DC voltage of vmid.
+* around the DC voltage of vmid. The error and the supply current are read 500 to 600 ns
+* after the hold edge, several times the settling time.
 foreach rail 0 1800
   let start_value = $rail/1000
   alterparam start = $&start_value
   reset
-  tran 25p 1.4u
+  tran 100p 1u
   let error = abs(v(vctrl) - $mid)
   meas tran last_out when error=0.002 cross=last
-  meas tran error_end find error at=1.39u
-  meas tran hold_supply avg i(vsupply) from=1.2u to=1.4u
+  meas tran error_end find error at=0.99u
+  meas tran hold_supply avg i(vsupply) from=0.9u to=1u
   meas tran lo_min min v(vlo) from=10n to=95n
   meas tran lo_max max v(vlo) from=10n to=95n
   let settle_ns = (last_out - 400.1e-9)*1e9
@@ -69,6 +70,6 @@ foreach rail 0 1800
   echo "hold_supply_from_{$rail}mv_ua = $&hold_ua"
   echo "vlo_kick_from_{$rail}mv_mv = $&kick_mv"
 end
-rusage
+rusage everything
 .endc
 .end

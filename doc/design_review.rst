@@ -4,8 +4,7 @@ Design review
 The plan was read against the specification before any circuit existed, and again later by a
 second reading of the plan. Each finding below is a failing case worked through the plan's own
 numbers. The table keeps what was found, how bad it is, what changed, and which test or run now
-covers it. "Not run yet" means exactly that: the covering bench does not exist yet and the item
-stands on the pending list.
+covers it. A row still missed stands on the pending list with its best figure.
 
 First reading
 -------------
@@ -27,23 +26,28 @@ First reading
      - Blocks loop_bw and loop_peaking
      - Three varactor sections a side, MIM-coupled and biased 0.3 V apart from vb0 to vb2.
        Loop of 250 uA, 20 kOhm, 40 pF and 0.9 pF. A 2-bit pump setting chosen by band.
-     - The vco bench prints each band's least and greatest local Kvco (runs/vco.tt.txt).
-       Bandwidth and peaking at the real lock points: model bench, not run yet.
+     - The vco bench prints each band's least and greatest local Kvco (runs/vco.*.txt, 61 to
+       123 MHz/V over the three corners). The model bench judges bandwidth and peaking at
+       every acceptable lock point (runs/model.*.txt).
    * - 2
      - The MSB-first search can end a whole step below the target band, and a short count
        window leaves 11 to 12 MHz of error. At slow about one reference in three never locks.
      - Blocks lock_time
      - Bands overlap by 45 % by design, 256-cycle windows, a fifth window on the neighbour,
        and a vctrl monitor at 0.55 and 1.15 V that steps one band toward the centre.
-     - Overlap is printed by the vco bench (overlap_min_frac). The logic testbench sweep and
-       the cold starts of the model bench are not run yet.
+     - Overlap is printed by the vco bench (overlap_min_frac, and win_overlap_min_frac inside
+       the window). The logic testbench sweeps 40 references against each corner's table,
+       and the model bench runs three cold starts a corner (lock_time_us).
    * - 3
      - Two short frequency counts declare lock 40 MHz off, a stopped fb_clk hangs the search,
        and loss of lock restarts forever without cal_fail.
      - Blocks lock_time and cal_fail
      - Gray count of fb_clk through a synchroniser, lock within one count for 256 cycles,
        loss at three, a timeout on every wait and cal_fail after two restarts.
-     - Logic testbench, not run yet.
+     - Logic testbench cases: fb_clk stuck, stopping mid-window, 0.3 % slow after lock and
+       repeated loss (benches/logic, failures = 0). The model bench's lock_bit_early counts
+       cold starts whose lock bit rises first (row lock_bit_first): 0 in all nine
+       (runs/model.*.txt).
    * - 4
      - The transistor run starts at the model's vctrl, so a 2 MHz model offset acts as a
        frequency step and the step figures disagree by 45 %.
@@ -51,22 +55,27 @@ First reading
      - Reference placed on the fb_clk edges by a first pass, then two runs from the same state,
        one with the step, and figures from their difference. The vco bench takes 100 steps a
        cycle.
-     - The vco bench runs at 3 ps or less a step. The loop bench is not run yet.
+     - The vco bench runs at 100 steps a cycle or more. The loop bench prints tr_phase_shrink_pct
+       and step_agree_err_pct from the two differenced runs (runs/loop.*.txt).
    * - 5
      - clk90 changes 78 ps before clk0 rises, which no master-slave flop resolves at slow, and
        weak directivity devices could let the part start Q ahead unseen.
      - Function with no row
      - iq_flop is a sense-amplifier flop, quadrature error is signed, the sequencer restarts
        the core when I does not lead, and the row iq_order was added.
-     - The iq_flop bench reads both orders (runs/iq_flop.tt.md). The iq bench is not run yet.
+     - The iq_flop bench reads both orders (runs/iq_flop.*). The iq bench starts the core ten
+       ways at bands 0 and 15 with the sequencer's restart (runs/iq.*.txt), and the planted
+       fault directivity must fail iq_order.
    * - 6
      - A binary SAR stops below the threshold with one whole step of residue, so 0.4 % steps
        and the detector offset add to 1.2 % and most seed runs fail.
      - Blocks duty_trimmed
      - 6-bit trim at 0.2 % steps, a StrongARM input pair of 6 um2 or more, a second-order
        average with ripple under 0.05 %.
-     - The cml2cmos and duty_det benches print the step and the ripple. The duty bench is not
-       run yet.
+     - The duty bench trims eight seeds a corner by duty_sar's own sequence: 49.64 to 50.64 %
+       at tt, 49.35 to 50.47 % at slow and 49.71 to 50.62 % at fast (runs/duty.*.txt). The
+       comparator pair is 18 um2 (offset sigma 1.60 mV at tt, row duty_comparator_offset).
+       The trim step at slow is 0.40 %, twice the plan's, and duty_trimmed holds with it.
    * - 7
      - 10 % of a 150 ps reset plus 20 ps of path skew puts the static offset near 40 ps, above
        the 25 ps lock window, so a locked loop would read zero held cycles.
@@ -75,15 +84,18 @@ First reading
        3 ps. Offset budget 12 ps.
      - The cp and pfd benches print the match and the path skew, and the pfd bench the static
        offset with the pump at 0.55, 0.85 and 1.15 V (runs/pfd.tt.md). tloop prints the held
-       error. The spur bench's static_offset_ps is not run yet.
+       error. The spur bench prints static_offset_ps at every corner: 2.4, 2.7 and 4.6 ps
+       (runs/spur.*.txt). The loop bench's settling run holds 104, 134 and 70 cycles at tt,
+       slow and fast (runs/loop.*.txt).
    * - 8
      - Full flip-flop loads add 768 devices, and long duty averages make one seed take up to
        three hours. A 500-device tloop takes up to 52 minutes.
      - Blocks CI time and lock_tt
      - Three clkinv_2 inputs and 40 fF a phase, decisions of 40 ns from a settled average, a
        tloop started 0.3 ns off with a 45-minute guard.
-     - runs/tloop.tt.md records 705 kit devices and 30 to 33.5 minutes, both over the plan,
-       and the row lock_tt is met with 41 held cycles.
+     - runs/tloop.tt.md: 875 kit devices, over the plan, and 19.8 CPU-minutes for a 1.0 us lock
+       run at pump code 0 with 72 held cycles. CI prints each bench's CPU time and the total
+       (case 14).
    * - 9
      - 95.3 MHz times 32 is 3049.6 MHz, under the 3.05 GHz first written for the band edge.
      - Margin
@@ -112,7 +124,8 @@ by the shortest run that shows it where the part exists.
      - iq_flop is connected with d = clk270 and dref = clk90, and q = 1 means I leads. The iq
        bench must require q = 1, and the model's iq_lead is taken by the same sampling.
      - iq_flop bench at tt, slow and fast: q_i_lead = 1 and q_q_lead = 0, held by the project's
-       rows iq_flop_i_lead and iq_flop_q_lead. The iq bench is not built yet.
+       rows iq_flop_i_lead and iq_flop_q_lead. The iq bench requires q = 1 after every start
+       (wrong_order_starts = 0 at every corner, runs/iq.*.txt).
    * - 11
      - A count difference taken afresh in each 256-cycle window misses a VCO parked 0.6 % low
        at a vctrl limit (1.6 counts a window), so the loop slips a cycle every 160 reference
@@ -120,7 +133,8 @@ by the shortest run that shows it where the part exists.
      - Blocks lock_time and cal_fail
      - The difference accumulates from lock and is not cleared at a window boundary, with loss
        at three (doc/logic.rst).
-     - Logic testbench case with fb_clk 0.3 % slow after lock, not built yet.
+     - Logic testbench case with fb_clk 0.3 % slow after lock: loss is flagged within 867
+       reference cycles against 1300 (runs/logic.tt.md).
    * - 12
      - Bandwidth judged at the two end references can miss the Kvco extremes between them.
        At tt the vco bench gives 32.9 to 126.9 MHz/V, and no pump code keeps bands 1 to 4
@@ -128,16 +142,153 @@ by the shortest run that shows it where the part exists.
      - Blocks loop_bw
      - The model bench computes bandwidth and peaking at the least and greatest local Kvco
        over every lock point the logic can accept from 95.3 to 100 MHz, with that band's
-       cpsel, and judges every value. The Kvco spread itself is not fixed yet
-       (doc/notes/qvco-kvco-spread.md).
-     - runs/loop_table.tt.txt (loop equations on the schematic's Kvco). The model bench is not
-       built yet.
+       cpsel, and judges every value. Repair 4 below narrowed the spread.
+     - runs/loop_table.*.txt (loop equations on the schematic's Kvco) and the model bench's
+       bw_mhz and peaking_db at every corner (runs/model.*.txt).
    * - 13
      - The monitor's two StrongARMs kick vctrl at each evaluation. Clocked in lock they put 44 mV
-       peak to peak on vctrl, a spur of -37.4 dBc at 100 MHz/V against -42 dBc, which the spur
-       figure from pump ripple alone can't see.
+       peak to peak on vctrl (124 mV at tt with the later 18 um2 comparator pair), a spur of
+       -37.4 dBc at 100 MHz/V against -42 dBc, which the spur figure from pump ripple alone
+       can't see.
      - Blocks spur
      - mon_clk is held low outside vctrl_check (doc/logic.rst), and the spur bench carries the
        monitor on vctrl in its locked state.
-     - mon_kick bench at every corner, held by the project's row monitor_stopped. The spur bench
-       and the sequencer are not built yet.
+     - mon_kick bench at every corner, held by the project's row monitor_stopped (0.0001 mV or
+       less). The logic bench checks mon_clk on every cycle, and the spur bench carries both
+       comparators with their clock held low (-89.4, -87.7 and -90.3 dBc).
+
+Third reading
+-------------
+
+The third reading took the first loop's runs and the plan for the logic, the fitted model and
+the corners, and looked for faults that lie between the parts. Case 19 came from short runs of
+the oscillator at fast and tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - About 151 CPU-minutes were left after the vco bench and tloop. A duty bench that lets the
+       detector settle for six decisions needs about 200 CPU-minutes for 24 seeds, a 30 us cold
+       start in the behavioural loop at 3.2 GHz about 15 minutes, and tloop beside three other
+       runs can pass its 45-minute guard.
+     - Blocks CI and can fail lock_tt
+     - The duty bench drives each decision from a settled start, the model switches off its
+       3.2 GHz outputs for long runs, the cold start runs the logic through Verilator, and each
+       bench measures only what its figures need.
+     - CI prints each bench's CPU time and the total (@@CI@@).
+   * - 15
+     - The trapezoidal rule runs a tank 0.13 % slow at 50 steps a cycle and 0.03 % at 100, so a
+       preset from the bench can't land within 1 MHz of the loop's lock point, and two short
+       reads pass an oscillator that is still drifting.
+     - Misleads the fitted model
+     - One transient a band with a vctrl staircase from preset taps, each point read once the
+       extrapolated remainder is small, and presets corrected for each run's time step.
+     - vco bench: settle_rem_mhz 0.35, 0.51 and 0.18 MHz at tt, slow and fast (row
+       vco_settled). tloop's preset, band 8 at 1.042 V read from the tt table with the 6 ps
+       step's correction, lies 0.51 MHz from the lock point (doc/notes/tloop-preset.md).
+   * - 16
+     - A core started Q ahead runs about 11 % low, so no band reaches the reference, the search
+       ends in cal_fail and the I-lead check after lock never runs.
+     - Blocks start-up from a Q-ahead state
+     - The sequencer reads the order after start-up, after a failed search and after lock, and
+       restarts the core through en at most twice.
+     - iq bench at three corners: every start ends I ahead, the Q-ahead kick at slow band 15
+       after one restart (runs/iq.*.txt). With the planted fault directivity the bench counts
+       8 wrong-order starts at tt. Logic bench cases with iq_lead 0.
+   * - 17
+     - band_high is judged over 0.4 to 1.3 V while the logic accepts lock only inside 0.55 to
+       1.15 V. At slow band 0 reached about 3.202 GHz inside the window.
+     - Blocks lock_time at slow
+     - Coverage is judged inside the window as rows of the project's own, and the top band
+       reaches 3.30 GHz at slow before extraction.
+     - vco bench: f_high_win_ghz 3.468, 3.331 and 3.615 GHz and f_low_win_ghz 2.871, 2.739 and
+       3.028 GHz at tt, slow and fast (rows win_high, win_high_layout, win_low, win_overlap).
+   * - 18
+     - iq_flop's clock pin delays clk0 by 1.83 ps in every seed, which with the budget's other
+       lines passes 5 degrees.
+     - Blocks quad_err
+     - iq_dummy, an equal clock pin, on clk90, clk180 and clk270.
+     - iq_dummy bench: charge ratio 1.009, 1.034 and 1.002 (row iq_dummy_charge). qbuf bench
+       with eight seeds: 4.35, 5.22 and 3.37 degrees at tt, slow and fast. quad_err is missed
+       at slow in one case of 32, from device mismatch in the converters; a widened converter
+       met it but stopped the operating point at fast (doc/notes/qbuf-converter-mismatch.md,
+       doc/notes/cml2cmos-widened-operating-point.md).
+   * - 19
+     - Twice the oscillation frequency crossed the tail pair's odd-mode resonance (6.4 GHz), so
+       12 of 16 bands at fast tuned backwards over part of the range.
+     - Blocks band_overlap at fast and loop_bw
+     - Tail coils of 0.7 nH put the odd-mode resonance at 12.1 GHz, clear above twice the
+       highest band at every corner (doc/notes/qvco-tail-resonance.md).
+     - vco bench: rising_bands 16 at every corner (row rising_bands), overlap_min_frac 0.472,
+       0.457 and 0.435. Quadrature with a 0.2 % tank offset within 0.41 degrees
+       (runs/qvco_quadrature.md).
+
+Repairs after the first loop
+----------------------------
+
+The review of the first loop asked for ten repairs. Each has a run that shows it, and the design
+failures behind them have notes in doc/notes/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Repair
+     - Change
+     - Run
+   * - 1
+     - Backward tuning at fast (case 19)
+     - Tail coils 0.7 nH (qvco-tail-resonance.md)
+     - runs/vco.{tt,slow,fast}.txt, rising_bands = 16
+   * - 2
+     - Coverage inside the lock window (case 17)
+     - Larger bank and fixed capacitance retuned for 3.33 GHz at slow inside the window
+       (qvco-tuning-range.md)
+     - runs/vco.slow.txt, f_high_win_ghz = 3.331
+   * - 3
+     - The vco bench read before the oscillator settled (case 15)
+     - Staircase transient from preset taps, fast taps, extrapolated remainder
+       (vco-bench-settling.md, qvco-tap-settling.md)
+     - settle_rem_mhz at most 0.51 MHz; tloop's preset 0.51 MHz from its lock point
+   * - 4
+     - Local Kvco spread (case 12)
+     - Coupling capacitors smaller than the varactors, sections 0.5 V apart
+       (qvco-kvco-spread.md); PUMP reset value 150 uA in every band
+     - Kvco 61 to 123 MHz/V, within 1.23:1 a band at tt; bw_mhz 1.850 to 3.570 MHz and
+       peaking at most 1.342 dB at every acceptable lock point of the three corners
+       (runs/model.*.txt, model)
+   * - 5
+     - vb1 shared by a varactor tap and the bias reference
+     - The reference loop takes its 0.85 V from a divider of its own (bias-tap-recovery.md)
+     - runs/bias.*: a 40 fC kick on vb1 moves no bias current by more than 0.01 %
+   * - 6
+     - Pump mismatch 3.59 % at slow, code 3
+     - Up source cascode kept in saturation (cp-slow-up-headroom.md)
+     - runs/cp.*.txt: 1.01, 1.24 and 1.30 % worst (row cp_match)
+   * - 7
+     - Divider release next to a clock edge never simulated
+     - Release cases around the edge and the recovery boundary added to the div8_static bench
+     - runs/div8_static.*.txt: first period 10.0 ns in every case (row div8_first_period)
+   * - 8
+     - I/Q order after a strong kick (case 16)
+     - Order read after start-up and a failed search, restart through en; directivity devices
+       at 10 um (qvco-directivity-size.md)
+     - runs/iq.*.txt, wrong_order_starts = 0 at every corner
+   * - 9
+     - Load skew from iq_flop's clock pin (case 18)
+     - iq_dummy on clk90, clk180 and clk270 (iq_dummy-design.md)
+     - runs/iq_dummy.*.txt (row iq_dummy_charge)
+   * - 10
+     - Small defects: committed waveform files, "Stack = 0" taken as a figure, subcircuit
+       header lines
+     - tests/cases/make_cases.py makes the waveforms at test time, tools/bench.py takes only
+       whole "name = number" lines, headers removed
+     - tests/test_bench.py and the waveform tests; `make bench BLOCK=lpf CORNER=ss`

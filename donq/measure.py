@@ -128,7 +128,23 @@ def quadrature_error(time, clk0, clk90, clk180, clk270, level, cycles):
     )
 
 
-def _pair_error(time, lead, lag, level, cycles, names):
+def quadrature_settling(time, clk0, clk90, clk180, clk270, level, cycles):
+    """Quadrature error over the last cycles pulses, and over the cycles pulses before those.
+
+    The two agree once the phases have settled, so their difference is the drift
+    still left at the end of the record.
+    """
+    _cycles(cycles, "clk0")
+    waves = (("clk0", clk0), ("clk90", clk90), ("clk180", clk180), ("clk270", clk270))
+    results = []
+    for skip in (0, cycles):
+        pairs = [_pair_error(time, lead, lag, level, cycles, (lead_name, lag_name), skip=skip)
+                 for (lead_name, lead), (lag_name, lag) in (waves[0:2], waves[2:4])]
+        results.append(Quadrature(*pairs))
+    return tuple(results)
+
+
+def _pair_error(time, lead, lag, level, cycles, names, skip=0):
     lead_centres = pulse_centres(time, lead, level, name=names[0])
     lag_centres = pulse_centres(time, lag, level, name=names[1])
 
@@ -136,10 +152,11 @@ def _pair_error(time, lead, lag, level, cycles, names):
     periods = np.diff(lead_centres)
     following = np.searchsorted(lag_centres, starts)
     usable = following < len(lag_centres)
-    _need(starts[usable], cycles, f"pulses with a later {names[1]} pulse", names[0])
-    starts = starts[usable][-cycles:]
-    periods = periods[usable][-cycles:]
-    delays = lag_centres[following[usable][-cycles:]] - starts
+    _need(starts[usable], cycles + skip, f"pulses with a later {names[1]} pulse", names[0])
+    chosen = slice(len(starts[usable]) - cycles - skip, len(starts[usable]) - skip)
+    starts = starts[usable][chosen]
+    periods = periods[usable][chosen]
+    delays = lag_centres[following[usable][chosen]] - starts
 
     late = delays >= periods
     if late.any():

@@ -1,4 +1,3 @@
-* Behavioural tristate PFD with about 100 ps of reset delay.
 .subckt pfd_beh ref fb up upb dn dnb vdd vss
 .func level(x, width) {0.5 * (1 + tanh(x / width))}
 .param gset=0.4m grst=1.6m ghold=0.1m

@@ -10,14 +10,17 @@ electrical phase;                               // I phase in rad, on a 1 F node
 parameter real phase0 = 0.0;                    // I phase at t = 0 (rad)
 parameter real sharp = 4.0 from (0:inf);        // tanh gain of the four phases
 parameter real sharp_div = 40.0 from (0:inf);   // tanh gain of div
+parameter integer phases_on = 1 from [0:1];     // 0 holds ip, in, qp and qn at vss
+parameter real div_delay = 0.0 from [0:inf);    // buffer, converter and divider delay (s)
+parameter real c_vctrl = 0.0 from [0:inf);      // large-signal varactor load on vctrl (F)
 
 // TUNING GRID (V)
 parameter real vc0 = 0.0, vc1 = 0.2, vc2 = 0.4, vc3 = 0.55, vc4 = 0.7, vc5 = 0.85,
                vc6 = 1.0, vc7 = 1.15, vc8 = 1.3, vc9 = 1.5, vc10 = 1.8;
 
 // FREQUENCY TABLE (Hz)
-// fb_k is the frequency of band b at vctrl = vck. The values are the planned tt
-// tuning and are replaced by the fit from the vco bench at each corner.
+// fb_k is the frequency of band b at vctrl = vck. The defaults are the planned tt
+// tuning. benches/model.py writes the fitted table of its corner on the model card.
 parameter real f0_0 = 3.3580e9, f0_1 = 3.3598e9, f0_2 = 3.3663e9, f0_3 = 3.3777e9, f0_4 = 3.3919e9, f0_5 = 3.4082e9,
                f0_6 = 3.4245e9, f0_7 = 3.4387e9, f0_8 = 3.4500e9, f0_9 = 3.4565e9, f0_10 = 3.4593e9;
 parameter real f1_0 = 3.3148e9, f1_1 = 3.3166e9, f1_2 = 3.3228e9, f1_3 = 3.3337e9, f1_4 = 3.3474e9, f1_5 = 3.3630e9,
@@ -51,7 +54,7 @@ parameter real f14_0 = 2.8721e9, f14_1 = 2.8733e9, f14_2 = 2.8773e9, f14_3 = 2.8
 parameter real f15_0 = 2.8450e9, f15_1 = 2.8461e9, f15_2 = 2.8500e9, f15_3 = 2.8568e9, f15_4 = 2.8653e9, f15_5 = 2.8751e9,
                f15_6 = 2.8849e9, f15_7 = 2.8934e9, f15_8 = 2.9002e9, f15_9 = 2.9041e9, f15_10 = 2.9058e9;
 
-real vtune, vmid, freq, half, pinned;
+real vtune, vmid, freq, half, pinned, on;
 integer band;
 
 // Piecewise linear over the grid, extended by the end segments
@@ -109,6 +112,9 @@ analog begin
       15: freq = tune(vtune, f15_0, f15_1, f15_2, f15_3, f15_4, f15_5, f15_6, f15_7, f15_8, f15_9, f15_10);
   endcase
 
+  // VARACTOR LOAD
+  I(vctrl, vss) <+ c_vctrl * ddt(V(vctrl, vss));
+
   // PHASE INTEGRATOR
   // The operating point pins the phase to phase0, since a current into a bare
   // capacitor has no DC solution. analysis("static") is false in the transient's
@@ -118,12 +124,15 @@ analog begin
   I(phase) <+ pinned * (V(phase) - phase0) - (1 - pinned) * 2 * `M_PI * freq;
 
   // OUTPUTS
+  // With phases_on = 0 the four phases sit at vss, so a long run steps at the pace of div.
+  // div lags the I phase by div_delay, taken as phase at the present frequency.
   half = V(vdd, vss) / 2;
-  V(ip, vss) <+ half * (1 + tanh(sharp * sin(V(phase))));
-  V(qp, vss) <+ half * (1 + tanh(sharp * sin(V(phase) - `M_PI / 2)));
-  V(in, vss) <+ half * (1 + tanh(sharp * sin(V(phase) - `M_PI)));
-  V(qn, vss) <+ half * (1 + tanh(sharp * sin(V(phase) - 3 * `M_PI / 2)));
-  V(div, vss) <+ half * (1 + tanh(sharp_div * sin(V(phase) / 32)));
+  on = phases_on;
+  V(ip, vss) <+ on * half * (1 + tanh(sharp * sin(V(phase))));
+  V(qp, vss) <+ on * half * (1 + tanh(sharp * sin(V(phase) - `M_PI / 2)));
+  V(in, vss) <+ on * half * (1 + tanh(sharp * sin(V(phase) - `M_PI)));
+  V(qn, vss) <+ on * half * (1 + tanh(sharp * sin(V(phase) - 3 * `M_PI / 2)));
+  V(div, vss) <+ half * (1 + tanh(sharp_div * sin((V(phase) - 2 * `M_PI * freq * div_delay) / 32)));
 end
 
 endmodule

@@ -19,13 +19,14 @@ xswitch1 sel1 cpsel1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * PMOS MIRROR
 * Each source is a self-cascode, a top four times as wide as the bottom on the same gate,
 * and every finger is 4.8 um wide so that the 1:10 ratios hold.
-* The diode and the copy are 0.8 % narrow, which centres up against down at 0.85 V.
-xpdiode pdiode_mid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.76 l=1 ad=1.38 as=1.38 pd=10.1 ps=10.1 $ one finger, 0.8 % narrow
-xpdiodetop pbias pbias pdiode_mid vdd sky130_fd_pr__pfet_01v8_lvt w=19.05 l=1 ad=5.524 as=5.524 pd=38.68 ps=38.68 $ four times the bottom
-xupsource up_mid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=10 ad=6.96 as=8.352 pd=50.9 ps=61.08 $ ten fingers, 250 uA at 0.95 V gate drive
-xupsourcetop up_common pbias up_mid vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=10 ad=27.84 as=33.41 pd=194.9 ps=233.9 $ L = 1 um keeps up within 1 % from 0.4 to 1.1 V
-xpcopy pcopy_mid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.76 l=1 ad=1.38 as=1.38 pd=10.1 ps=10.1 $ same as the diode
-xpcopytop nbias pbias pcopy_mid vdd sky130_fd_pr__pfet_01v8_lvt w=19.05 l=1 ad=5.524 as=5.524 pd=38.68 ps=38.68 $ same as the diode
+* The diode and the copy are 1.3 % narrow, which centres up against down over 0.55 to 1.15 V
+* at all three corners.
+xpdiode pdiode_mid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.476 l=1 nf=2 ad=1.374 as=2.748 pd=10.06 ps=20.11 $ two fingers, 1.3 % narrow
+xpdiodetop pbias pbias pdiode_mid vdd sky130_fd_pr__pfet_01v8_lvt w=37.904 l=1 nf=2 ad=5.496 as=10.99 pd=38.48 ps=76.97 $ four times the bottom
+xupsource up_mid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=20 ad=13.92 as=15.31 pd=101.8 ps=112 $ twenty fingers, 0.78 V gate drive at slow, so the top stays saturated at out = 1.15 V
+xupsourcetop up_common pbias up_mid vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=20 ad=55.68 as=61.25 pd=389.8 ps=428.8 $ L = 1 um for output resistance
+xpcopy pcopy_mid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.476 l=1 nf=2 ad=1.374 as=2.748 pd=10.06 ps=20.11 $ same as the diode
+xpcopytop nbias pbias pcopy_mid vdd sky130_fd_pr__pfet_01v8_lvt w=37.904 l=1 nf=2 ad=5.496 as=10.99 pd=38.48 ps=76.97 $ same as the diode
 
 * NMOS MIRROR
 xndiode ndiode_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 4 um finger

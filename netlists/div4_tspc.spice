@@ -1,5 +1,3 @@
-* Divide-by-4 from two true single-phase clock toggle stages.
-
 .subckt div4_tspc clk out outb vdd vss
 
 * FIRST STAGE

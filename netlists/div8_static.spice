@@ -1,5 +1,3 @@
-* Static divide-by-8 as a ripple of three master-slave toggle flops with asynchronous reset.
-
 .subckt div8_static clk out rstb vdd vss
 
 * CLOCK INVERTER

@@ -57,5 +57,9 @@ xsa180 avg180 mid180 duty_clk duty180 duty180_n vdd vss strongarm
 xsa270 avg270 mid270 duty_clk duty270 duty270_n vdd vss strongarm
 
 * I-LEADS-Q FLOP
+* clk0 carries the flop's clock pin, and each other phase an equal dummy pin.
 xiq clk0 clk270 clk90 iq_lead vdd vss iq_flop
+xiqdum90 clk90 vdd vss iq_dummy
+xiqdum180 clk180 vdd vss iq_dummy
+xiqdum270 clk270 vdd vss iq_dummy
 .ends donq

@@ -8,9 +8,12 @@ xc2 avg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, for 0.35 mV of ripple
 
 * MIDPOINT
 * The midpoint copies the average network. The comparator kicks both inputs
-* by about 20 fC at each clock edge, and the copy makes avg and mid move alike.
-xrt vdd m1 vss sky130_fd_pr__res_high_po w=0.35 l=39.2 $ 40 kohm, so xrt and xrb make a 20 kohm source like xr1
-xrb m1 vss vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+* by about 25 fC at each clock edge, and the copy makes avg and mid move alike.
+* The divider sits 0.43 % of vdd below half: the phase's mean runs about 0.55 % of duty
+* below its duty at the vdd/2 crossings, so the decision falls at 50.1 %, half a trim
+* step above 50 %, and the trim's residue is centred on 50 %.
+xrt vdd m1 vss sky130_fd_pr__res_high_po w=0.35 l=39.55 $ 40.3 kohm, with xrb a 20 kohm source like xr1
+xrb m1 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.85 $ 39.6 kohm, mid at 0.4957 of vdd
 xc1m m1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xr2m m1 mid vss sky130_fd_pr__res_high_po w=0.35 l=15.12
 xc2m mid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -1,5 +1,3 @@
-* Tristate phase-frequency detector with complementary outputs for a current-steering pump.
-
 .subckt pfd ref fb up upb dn dnb vdd vss
 
 * UP SIDE, ARMING LATCH

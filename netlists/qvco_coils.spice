@@ -27,13 +27,16 @@ l7 ti n7 0.2n
 r7 n7 tq 0.5
 
 * TAIL PAIR
-* Two 2.5 nH coils with k = 0.55. L6 is wound from the grounded end, so anti-phase tail currents
-* add their flux and see L(1+k) = 3.875 nH. R sets the odd-mode Q to 10 at 6.4 GHz.
-l5 si n5 2.5n
-r5 n5 vss 15.58
+* Two 0.7 nH coils with k = 0.55. L6 is wound from the grounded end, so anti-phase tail currents
+* add their flux and see L(1+k) = 1.085 nH. With the tail nodes' capacitance the odd mode resonates
+* near 12 GHz, clear above twice the highest output frequency at every corner, because a resonance
+* near 2f pulls the oscillation and turns the tuning curves back. R sets the odd-mode Q to 10 at
+* 6.4 GHz.
+l5 si n5 0.7n
+r5 n5 vss 4.363
 c5 si vss 15f
-l6 n6 sq 2.5n
-r6 vss n6 15.58
+l6 n6 sq 0.7n
+r6 vss n6 4.363
 c6 sq vss 15f
 k56 l5 l6 0.55
 

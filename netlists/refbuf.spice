@@ -1,5 +1,3 @@
-* Reference input buffer, two inverters from the pad to the detector.
-
 .subckt refbuf in out vdd vss
 
 * INPUT STAGE

@@ -1,4 +1,12 @@
+import sys
+from pathlib import Path
+
 import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+
+import make_cases  # noqa: E402
 
 VDD = 1.8
 
@@ -28,3 +36,9 @@ def write_raw(path, vectors):
         "Binary:",
     ]
     path.write_bytes(("\n".join(lines) + "\n").encode() + data.tobytes())
+
+
+@pytest.fixture(scope="session")
+def cases(tmp_path_factory):
+    """The waveform cases, simulated from their decks in tests/cases/ once a session."""
+    return make_cases.generate(tmp_path_factory.mktemp("cases"))

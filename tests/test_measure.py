@@ -10,7 +10,7 @@ import pytest
 from conftest import VDD, pulse_train, write_raw
 from donq.measure import (
     MeasureError, crossings, duty_cycles, frequency, lock_cycles, mean_duty, phase_errors,
-    pulse_centres, quadrature_error,
+    pulse_centres, quadrature_error, quadrature_settling,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -220,6 +220,130 @@ def test_post_fails_without_figures(tmp_path, vectors, message):
         columns = dict(zip(["time", "v(refp)", "v(fbp)", "v(vctrl)"], [LOOP_TIME, *settling(8, 16)]))
         write_raw(tmp_path / "tloop.raw", {name: columns[name] for name in vectors})
     run = run_post(tmp_path)
+    assert run.returncode != 0
+    assert " = " not in run.stdout
+    assert re.search(message, run.stderr)
+
+
+# QUADRATURE SETTLING
+
+def test_settling_reads_a_steady_skew_twice():
+    now, before = quadrature_settling(TIME, phase(0), phase(90, 2e-12), phase(180), phase(270, -1e-12), MID, 4)
+    assert now.clk0_clk90 == pytest.approx(2.304, abs=1e-6)
+    assert now.clk180_clk270 == pytest.approx(-1.152, abs=1e-6)
+    assert before.worst == pytest.approx(now.worst, abs=1e-6)
+
+
+@pytest.mark.parametrize("rate90, rate270", [(0.1e-12, -0.05e-12), (-0.05e-12, 0.1e-12)])
+def test_settling_shows_a_drifting_skew(rate90, rate270):
+    steps = np.arange(len(CENTRES))
+
+    def drifting(degrees, rate):
+        width = PERIOD / 2
+        return pulse_train(TIME, CENTRES + degrees * DEGREE + rate * steps - width / 2, width)
+
+    now, before = quadrature_settling(
+        TIME, phase(0), drifting(90, rate90), phase(180), drifting(270, rate270), MID, 4)
+    assert now.clk0_clk90 - before.clk0_clk90 == pytest.approx(4 * rate90 / DEGREE, abs=1e-6)
+    assert now.clk180_clk270 - before.clk180_clk270 == pytest.approx(4 * rate270 / DEGREE, abs=1e-6)
+    # The last window reads the mean of the last four pulses of the ramp.
+    last = np.mean(steps[-5:-1])
+    assert now.worst == pytest.approx(last * 0.1e-12 / DEGREE, abs=1e-6)
+
+
+def test_settling_needs_two_windows():
+    short = TIME < 3.2e-9
+    with pytest.raises(MeasureError, match="clk0: needs at least 10 pulses with a later clk90 pulse, has 8"):
+        quadrature_settling(TIME[short], *(phase(degrees)[short] for degrees in (0, 90, 180, 270)), MID, 5)
+
+
+# QBUF POST SCRIPT
+
+QBUF_FREQ = 3.05e9
+QBUF_PERIOD = 1 / QBUF_FREQ
+QBUF_TIME = np.arange(0, 16e-9, 1e-12)
+QBUF_CASES = "low 9 5.4e-16 2.7e-13 1.1e-08 1.6e-08 1 6e-12\nhigh 3 4.9e-16 2.5e-13 1.1e-08 1.6e-08 0 6e-12\n"
+
+
+QBUF_CENTRES = np.arange(0.2e-9, 16e-9, QBUF_PERIOD)
+
+
+def qbuf_waves(skew90=2e-12, skew270=-1e-12, buffer_lag=1e-12):
+    """Phases at 3.05 GHz with clk90 and clk270 moved by their skews (one a pulse, or one for all),
+    and the Q buffer lagging the Q tank."""
+    centres = QBUF_CENTRES
+    width = QBUF_PERIOD / 2
+
+    def clock(quarters, skew):
+        return pulse_train(QBUF_TIME, centres + quarters * QBUF_PERIOD / 4 + skew - width / 2, width)
+
+    def sine(delay):
+        return np.sin(2 * np.pi * QBUF_FREQ * (QBUF_TIME - delay))
+
+    vectors = {"time": QBUF_TIME}
+    for prefix, lag in (("", 0.0), ("c", buffer_lag)):
+        vectors |= {f"v({prefix}ip)": 0.9 + sine(0) / 2, f"v({prefix}in)": 0.9 - sine(0) / 2,
+                    f"v({prefix}qp)": 0.9 + sine(QBUF_PERIOD / 4 + lag) / 2,
+                    f"v({prefix}qn)": 0.9 - sine(QBUF_PERIOD / 4 + lag) / 2}
+    vectors |= {"v(clk0)": clock(0, 0), "v(clk90)": clock(1, skew90), "v(clk180)": clock(2, 0),
+                "v(clk270)": clock(3, skew270), "v(vctrl)": np.full(len(QBUF_TIME), 0.93)}
+    return vectors
+
+
+def run_qbuf_post(folder):
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8"}
+    return subprocess.run(
+        [sys.executable, "benches/qbuf_post.py"], cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def test_qbuf_post_prints_each_case(tmp_path):
+    (tmp_path / "qbuf_cases.txt").write_text(QBUF_CASES)
+    write_raw(tmp_path / "qbuf_low.raw", qbuf_waves())
+    write_raw(tmp_path / "qbuf_high.raw", qbuf_waves(skew90=-1e-12, skew270=3e-12))
+    run = run_qbuf_post(tmp_path)
+    assert run.returncode == 0, run.stderr
+    lines = [line.split(" = ") for line in run.stdout.splitlines()]
+    errors = [float(value) for name, value in lines if name == "quad_err_deg"]
+    degree = QBUF_PERIOD / 360
+    assert errors == pytest.approx([2e-12 / degree] * 2 + [3e-12 / degree] * 2, abs=2e-3)
+    figures = dict(lines)
+    assert float(figures["high_i_skew_0_90_deg"]) == pytest.approx(-1e-12 / degree, abs=2e-3)
+    assert float(figures["low_q_tank_deg"]) == pytest.approx(0, abs=2e-3)
+    assert float(figures["low_q_buffer_deg"]) == pytest.approx(1e-12 / degree, abs=2e-3)
+    assert float(figures["low_q_drift_deg"]) == pytest.approx(0, abs=2e-3)
+    # The simulated 3.05 GHz reads back without the trapezoidal rule's slowing at 6 ps steps.
+    assert float(figures["low_i_freq_ghz"]) == pytest.approx(3.05336, abs=1e-4)
+    assert figures["high_band"] == "3" and figures["low_offset_ff"] == "0.5400"
+
+
+def test_qbuf_post_drift_follows_each_pair(tmp_path):
+    # clk270 runs 0.01 ps later every nanosecond and passes the steady 1 ps of clk90 at 9.6 ns, so
+    # the worse pair changes sides between the two windows while neither pair moves by much.
+    rate = 0.01e-12 / 1e-9
+    (tmp_path / "qbuf_cases.txt").write_text(QBUF_CASES)
+    write_raw(tmp_path / "qbuf_low.raw", qbuf_waves(skew90=1e-12, skew270=-1e-12 - rate * (QBUF_CENTRES - 9.6e-9)))
+    write_raw(tmp_path / "qbuf_high.raw", qbuf_waves())
+    run = run_qbuf_post(tmp_path)
+    assert run.returncode == 0, run.stderr
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert -float(figures["low_q_skew_180_270_deg"]) > float(figures["low_q_skew_0_90_deg"]) > 0
+    assert float(figures["low_q_drift_deg"]) == pytest.approx(-4 * rate * 360, abs=2e-4)
+
+
+@pytest.mark.parametrize(
+    "cases, raws, message",
+    [
+        (QBUF_CASES, ["qbuf_low.raw"], "qbuf_high.raw: cannot be read"),
+        (QBUF_CASES.splitlines()[0], ["qbuf_low.raw", "qbuf_high.raw"], "no line for high"),
+        (QBUF_CASES.replace("1.1e-08", "1.1e-O8"), ["qbuf_low.raw", "qbuf_high.raw"], "garbled line"),
+        (QBUF_CASES.replace("1.6e-08", "1.7e-08"), ["qbuf_low.raw", "qbuf_high.raw"], "stops before the hold ends"),
+    ],
+)
+def test_qbuf_post_fails_without_figures(tmp_path, cases, raws, message):
+    (tmp_path / "qbuf_cases.txt").write_text(cases)
+    for raw in raws:
+        write_raw(tmp_path / raw, qbuf_waves())
+    run = run_qbuf_post(tmp_path)
     assert run.returncode != 0
     assert " = " not in run.stdout
     assert re.search(message, run.stderr)

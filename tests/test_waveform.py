@@ -1,59 +1,56 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from conftest import write_raw
 from donq.waveform import WaveformError, read_raw, read_raw_plots, read_wrdata
 
-CASES = Path(__file__).parent / "cases"
 NAMES = ["time", "v(in)", "v(out)", "i(vin)"]
 
 
 # GOOD FILES
 
-def test_binary_raw_holds_the_pulse_and_its_rc_current():
-    waves = read_raw(CASES / "pulse_rc.raw")
+def test_binary_raw_holds_the_pulse_and_its_rc_current(cases):
+    waves = read_raw(cases / "pulse_rc.raw")
     assert waves.names == NAMES
     assert waves.time[0] == 0 and waves.time[-1] == pytest.approx(4e-9)
     assert np.interp([0.4e-9, 1.0e-9, 2.0e-9], waves.time, waves["v(in)"]) == pytest.approx([0, 1.8, 0])
     assert waves["i(vin)"] == pytest.approx(-(waves["in"] - waves["out"]) / 1e3, abs=1e-12)
 
 
-def test_names_match_without_case_or_v():
-    waves = read_raw(CASES / "pulse_rc.raw")
+def test_names_match_without_case_or_v(cases):
+    waves = read_raw(cases / "pulse_rc.raw")
     assert np.array_equal(waves["V(IN)"], waves["in"])
     assert np.array_equal(waves["vin#branch"], waves["i(vin)"])
 
 
-def test_ascii_raw_reads_as_binary():
-    binary = read_raw(CASES / "pulse_rc.raw")
-    ascii = read_raw(CASES / "pulse_rc_ascii.raw")
+def test_ascii_raw_reads_as_binary(cases):
+    binary = read_raw(cases / "pulse_rc.raw")
+    ascii = read_raw(cases / "pulse_rc_ascii.raw")
     assert ascii.names == NAMES
     assert np.allclose(ascii.columns, binary.columns, rtol=1e-14, atol=0)
 
 
 @pytest.mark.parametrize("case", ["pulse_rc_pairs.txt", "pulse_rc_single.txt"])
-def test_wrdata_reads_as_binary(case):
-    binary = read_raw(CASES / "pulse_rc.raw")
-    text = read_wrdata(CASES / case)
+def test_wrdata_reads_as_binary(cases, case):
+    binary = read_raw(cases / "pulse_rc.raw")
+    text = read_wrdata(cases / case)
     assert text.names == NAMES
     assert np.allclose(text.columns, binary.columns, rtol=1e-7, atol=1e-15)
 
 
 @pytest.mark.parametrize("case", ["pulse_rc_pairs.txt", "pulse_rc_single.txt"])
-def test_wrdata_without_header_takes_given_names(case, tmp_path):
-    lines = (CASES / case).read_text().splitlines()
+def test_wrdata_without_header_takes_given_names(cases, case, tmp_path):
+    lines = (cases / case).read_text().splitlines()
     bare = tmp_path / case
-    bare.write_text("\n".join(lines[2:]))
+    bare.write_text("\n".join(lines[1:]))
     text = read_wrdata(bare, ["v(in)", "v(out)", "i(vin)"])
-    assert np.array_equal(text["out"], read_wrdata(CASES / case)["out"])
+    assert np.array_equal(text["out"], read_wrdata(cases / case)["out"])
 
 
-def test_transient_plot_is_picked_after_op():
-    plots = read_raw_plots(CASES / "op_tran.raw")
+def test_transient_plot_is_picked_after_op(cases):
+    plots = read_raw_plots(cases / "op_tran.raw")
     assert [plot.plotname for plot in plots] == ["Operating Point", "Transient Analysis"]
-    assert read_raw(CASES / "op_tran.raw").time[-1] == pytest.approx(2e-9)
+    assert read_raw(cases / "op_tran.raw").time[-1] == pytest.approx(2e-9)
 
 
 # BAD FILES
@@ -69,16 +66,16 @@ def test_empty_file(tmp_path):
         read_raw(tmp_path / "empty.raw")
 
 
-def test_truncated_binary(tmp_path):
+def test_truncated_binary(cases, tmp_path):
     cut = tmp_path / "cut.raw"
-    cut.write_bytes((CASES / "pulse_rc.raw").read_bytes()[:-100])
+    cut.write_bytes((cases / "pulse_rc.raw").read_bytes()[:-100])
     with pytest.raises(WaveformError, match="cut.raw: truncated, .* 85 points but holds 81"):
         read_raw(cut)
 
 
-def test_truncated_ascii(tmp_path):
+def test_truncated_ascii(cases, tmp_path):
     cut = tmp_path / "cut.raw"
-    cut.write_bytes((CASES / "pulse_rc_ascii.raw").read_bytes()[:-200])
+    cut.write_bytes((cases / "pulse_rc_ascii.raw").read_bytes()[:-200])
     with pytest.raises(WaveformError, match="truncated"):
         read_raw(cut)
 
@@ -90,26 +87,26 @@ def test_garbled_header(tmp_path):
         read_raw(noise)
 
 
-def test_garbled_ascii_value(tmp_path):
-    text = (CASES / "pulse_rc_ascii.raw").read_text().replace("\t1.800000000000000e+00", "\t1.8OOe+00", 1)
+def test_garbled_ascii_value(cases, tmp_path):
+    text = (cases / "pulse_rc_ascii.raw").read_text().replace("\t1.800000000000000e+00", "\t1.8OOe+00", 1)
     (tmp_path / "bad.raw").write_text(text)
     with pytest.raises(WaveformError, match="bad.raw: cannot read '1.8OOe\\+00'"):
         read_raw(tmp_path / "bad.raw")
 
 
-def test_trailing_data_after_plot(tmp_path):
-    (tmp_path / "long.raw").write_bytes((CASES / "pulse_rc.raw").read_bytes() + b"\x01\x02\x03")
+def test_trailing_data_after_plot(cases, tmp_path):
+    (tmp_path / "long.raw").write_bytes((cases / "pulse_rc.raw").read_bytes() + b"\x01\x02\x03")
     with pytest.raises(WaveformError, match="unreadable data after plot 1"):
         read_raw(tmp_path / "long.raw")
 
 
-def test_complex_data_is_refused():
+def test_complex_data_is_refused(cases):
     with pytest.raises(WaveformError, match="pulse_rc_ac.raw: AC Analysis holds complex data"):
-        read_raw_plots(CASES / "pulse_rc_ac.raw")
+        read_raw_plots(cases / "pulse_rc_ac.raw")
 
 
-def test_missing_vector():
-    waves = read_raw(CASES / "pulse_rc.raw")
+def test_missing_vector(cases):
+    waves = read_raw(cases / "pulse_rc.raw")
     with pytest.raises(WaveformError, match="pulse_rc.raw: no vector v\\(fbp\\)"):
         waves["v(fbp)"]
 
@@ -126,15 +123,15 @@ def test_nan(tmp_path):
         read_raw(tmp_path / "nan.raw")
 
 
-def test_wrdata_ragged_line(tmp_path):
-    lines = (CASES / "pulse_rc_single.txt").read_text().splitlines()
+def test_wrdata_ragged_line(cases, tmp_path):
+    lines = (cases / "pulse_rc_single.txt").read_text().splitlines()
     (tmp_path / "ragged.txt").write_text("\n".join(lines[:-1] + [lines[-1][:30]]))
     with pytest.raises(WaveformError, match=f"ragged.txt: line {len(lines)} has 2 columns, expected 4"):
         read_wrdata(tmp_path / "ragged.txt")
 
 
-def test_wrdata_text_in_data(tmp_path):
-    lines = (CASES / "pulse_rc_single.txt").read_text().splitlines()
+def test_wrdata_text_in_data(cases, tmp_path):
+    lines = (cases / "pulse_rc_single.txt").read_text().splitlines()
     lines[10] = "Error: timestep too small"
     (tmp_path / "text.txt").write_text("\n".join(lines))
     with pytest.raises(WaveformError, match="text.txt: line 11 is not a row of numbers"):

@@ -1,5 +1,3 @@
-"""Run one bench at one corner through signoff sim and record its figures, each tagged by its source."""
-
 import datetime
 import re
 import subprocess
@@ -9,9 +7,12 @@ import tomllib
 from pathlib import Path
 
 CORNERS = {"tt": "tt", "ss": "slow", "ff": "fast", "slow": "slow", "fast": "fast"}
-MODEL_BENCHES = {"bloop", "model"}
+MODEL_BENCHES = {"bloop", "model", "logic"}
+MIXED_BENCHES = {"loop"}
 SWAP_PREFIX = "swap_"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][-+0-9.eE]*|nan|inf)(\s|$)")
+# A figure line holds its name, "=" and a number and nothing else, so ngspice's own
+# "Stack = 0 bytes." is not one.
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][-+0-9.eE]*|nan|inf)\s*$")
 
 
 def source_of(config, bench):
@@ -19,7 +20,7 @@ def source_of(config, bench):
     transistors = "extracted" if drawn else "schematic"
     if bench in MODEL_BENCHES:
         return "model"
-    if bench.startswith(SWAP_PREFIX):
+    if bench.startswith(SWAP_PREFIX) or bench in MIXED_BENCHES:
         return f"model and {transistors}"
     return transistors
 
@@ -42,18 +43,22 @@ def main(config_path, bench, corner):
     done = subprocess.run(["signoff", "sim", config_path, bench, "--corner", CORNERS[corner]], text=True, capture_output=True)
     seconds = time.monotonic() - start
     print(done.stdout + done.stderr, end="")
-    folder = Path("build/signoff") / f"{Path(config_path).stem}.sim.{bench}" / "spec" / bench / CORNERS[corner]
-    if not folder.is_dir():
-        sys.exit(f"no run folder {folder}: the bench did not run")
-    found = figures(folder)
-    if not found:
-        sys.exit(f"{bench} at {corner} printed no figure; see {folder}")
+    base = Path("build/signoff") / f"{Path(config_path).stem}.sim.{bench}" / "spec" / bench
+    folders = [base / CORNERS[corner]] if (base / CORNERS[corner]).is_dir() else sorted(base.glob(f"{CORNERS[corner]}_sample_*"))
+    if not folders:
+        sys.exit(f"no run folder {base / CORNERS[corner]}: the bench did not run")
 
     tag = source_of(config, bench)
     lines = [f"# {bench} at {CORNERS[corner]}, written by tools/bench.py ({datetime.date.today()})",
              f"# command: signoff sim {config_path} {bench} --corner {CORNERS[corner]}",
-             f"# wall time: {seconds:.0f} s, exit code {done.returncode}",
-             *(f"{name} = {value}  ({tag})" for name, value in found)]
+             f"# wall time: {seconds:.0f} s, exit code {done.returncode}"]
+    for folder in folders:
+        found = figures(folder)
+        if not found:
+            sys.exit(f"{bench} at {corner} printed no figure; see {folder}")
+        sample = folder.name.partition("_sample_")[2]
+        note = f", sample {sample}" if sample else ""
+        lines += [f"{name} = {value}  ({tag}{note})" for name, value in found]
     record = Path("runs") / f"{bench}.{CORNERS[corner]}.txt"
     record.write_text("\n".join(lines) + "\n")
     print("\n".join(lines[3:]))

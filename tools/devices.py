@@ -1,5 +1,3 @@
-"""Count the kit devices under a deck's instances, expanding the project's own subcircuits."""
-
 import re
 import sys
 from collections import Counter

@@ -1,5 +1,3 @@
-"""Draw the tuning curves from runs/vco.tt.txt and the lock transient from the last tloop run at tt."""
-
 import re
 import sys
 from pathlib import Path
@@ -17,7 +15,7 @@ from donq.waveform import read_raw
 
 VCO_RECORD = Path("runs/vco.tt.txt")
 TLOOP_RAW = Path("build/signoff/donq.sim.tloop/spec/tloop/tt/tloop.raw")
-POINT = re.compile(r"^f_b(\d\d)_v(\d\d) = ([-+0-9.eE]+)")
+POINT = re.compile(r"^f_b(\d\d)_v(\d{4}) = ([-+0-9.eE]+)")
 WINDOW_PS = 25
 
 
@@ -26,7 +24,7 @@ def tuning_curves(record, target):
     for line in record.read_text().splitlines():
         match = POINT.match(line)
         if match:
-            bands.setdefault(int(match[1]), []).append((int(match[2]) / 10, float(match[3])))
+            bands.setdefault(int(match[1]), []).append((int(match[2]) / 1000, float(match[3])))
     if len(bands) != 16:
         sys.exit(f"{record}: {len(bands)} bands found, 16 expected")
 
@@ -35,6 +33,7 @@ def tuning_curves(record, target):
         vctrl, frequency = zip(*sorted(points))
         axes.plot(vctrl, frequency, marker=".", linewidth=1, label=str(band))
     axes.axhspan(3.0496, 3.20, color="0.9", zorder=0)
+    axes.axvspan(0.55, 1.15, color="0.95", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
     axes.set_title("Tuning curves, 16 bands, tt, schematic (vco bench)", fontsize=10)

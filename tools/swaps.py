@@ -1,8 +1,9 @@
-"""Run the behavioural loop and each swap from the model to transistors, one after another, at tt."""
-
 import subprocess
 import sys
 
+# These loops judge no row and cost about 20 CPU-minutes a corner, so they run from their own
+# configuration outside signoff/, which CI does not run.
+CONFIG = "tools/swaps.toml"
 BENCHES = ["bloop", "swap_pfd", "swap_cp", "swap_div"]
 
 
@@ -10,7 +11,7 @@ def main():
     failed = []
     for bench in BENCHES:
         print(f"=== {bench}", flush=True)
-        done = subprocess.run([sys.executable, "tools/bench.py", "signoff/donq.toml", bench, "tt"])
+        done = subprocess.run([sys.executable, "tools/bench.py", CONFIG, bench, "tt"])
         if done.returncode:
             failed.append(bench)
     if failed:

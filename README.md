@@ -16,72 +16,89 @@ donq is a 3.2 GHz four-phase clock PLL for the quarter-rate transmitter of a 12.
 
 ## Results
 
-Every figure below is from a run recorded in runs/. "Schematic" means the hand-written netlists with estimated wire loads and no layout; "model" means the behavioural loop (model/qvco.va and the behavioural detector and pump); nothing has been extracted yet.
+Every figure below is from a run recorded in runs/. "Schematic" means the hand-written netlists with estimated wire loads and no layout. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. Nothing has been extracted yet. The sign-off run of CI is recorded in runs/signoff.ci.txt, and the figures there are the ones that count.
 
-| Figure | tt | slow | fast | Limit | Run | Source |
+| Figure (row) | tt | slow | fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| f_low_ghz (band_low) | 2.885 | 2.762 | 2.990 | at most 3.0496 | runs/vco.tt.md; runs/signoff.ci.txt for slow and fast | schematic |
-| f_high_ghz (band_high) | 3.374 | 3.207 | 3.616 | at least 3.20 | runs/vco.tt.md; runs/signoff.ci.txt for slow and fast | schematic |
-| overlap_min_frac (band_overlap) | 0.327 | 0.431 | -0.127, missed | at least 0.25 | runs/vco.tt.md; runs/signoff.ci.txt for slow and fast | schematic |
-| hold_cycles (lock_tt), all-transistor loop | 41 | | | at least 30 | runs/tloop.tt.md | schematic |
-| held phase error at the PFD, mean of the held cycles | 2.4 ps | | | within 25 ps each cycle | runs/tloop.tt.md | schematic |
-| supply power in lock, all-transistor loop | 24.3 mW | | | at most 50 (power row, judged later by the loop bench) | runs/tloop.tt.md | schematic |
-| hold_cycles, behavioural loop | 92 | | | | runs/bloop.tt.txt | model |
-| hold_cycles, pfd, cp, divider swapped in one at a time | 63, 86, 85 | | | | runs/swap_{pfd,cp,div}.tt.txt | model and schematic |
-| local Kvco over all bands, 0.55 to 1.15 V | 32.9 to 126.9 MHz/V | | | 55 to 120 MHz/V planned | runs/vco.tt.txt | schematic |
-| static phase offset, pfd and cp, out at 0.55 / 0.85 / 1.15 V | -3.9 / +1.8 / +3.1 ps | -5.1 / +0.3 / +5.5 ps | | 12 ps budget | runs/pfd.tt.md | schematic |
-| pfd reset pulse | 104 ps | 134 ps | | 150 ps or less | runs/pfd.tt.md | schematic |
-| pump up/down mismatch, 0.55 to 1.15 V, all codes | 1.49 % | 3.59 % at code 3 | | 3 % | runs/cp.tt.md | schematic |
-| duty trim step, cml2cmos | 0.158 % | | | 0.2 % or less | runs/cml2cmos.tt.md | schematic |
-| duty detector ripple at the decision | 0.355 mV | | | 0.9 mV | runs/duty_det.tt.md | schematic |
-| iq_flop: q with I ahead / Q ahead | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | runs/iq_flop.{tt,slow,fast} | schematic |
-| iq_flop aperture | 3.7 ps | 8.9 ps | | 20 ps | runs/iq_flop.tt.md, runs/iq_flop.slow.txt | schematic |
-| vctrl ripple in lock, monitor clocked / held low | 44.3 mV / 0.0001 mV | 41.9 / 0.005 mV | 48.3 / 0 mV | held low: 1 mV | runs/mon_kick.{tt,slow,fast}.txt | schematic |
+| f_low_ghz (band_low) | 2.862 | 2.728 | 3.018 | at most 3.0496 | runs/vco.*.txt | schematic |
+| f_high_ghz (band_high) | 3.485 | 3.340 | 3.628 | at least 3.20 | runs/vco.*.txt | schematic |
+| overlap_min_frac (band_overlap) | 0.472 | 0.457 | 0.435 | at least 0.25 | runs/vco.*.txt | schematic |
+| f_low_win_ghz, inside 0.55 to 1.15 V (win_low) | 2.871 | 2.739 | 3.028 | at most 3.0496 | runs/vco.*.txt | schematic |
+| f_high_win_ghz, inside 0.55 to 1.15 V (win_high, win_high_layout) | 3.468 | 3.331 | 3.615 | at least 3.20, and 3.30 at slow | runs/vco.*.txt | schematic |
+| win_overlap_min_frac (win_overlap) | 0.207 | 0.230 | 0.162 | at least 0.15 | runs/vco.*.txt | schematic |
+| rising_bands (rising_bands) | 16 | 16 | 16 | 16 | runs/vco.*.txt | schematic |
+| settle_rem_mhz (vco_settled) | 0.354 | 0.514 | 0.182 | at most 1 | runs/vco.*.txt | schematic |
+| local Kvco at the acceptable lock points, MHz/V | 65.0 to 96.9 | 85.0 to 111.5 | 60.5 to 93.5 | | runs/model.*.txt | schematic |
+| bw_mhz at every lock-point extreme (loop_bw) | 2.055 to 3.124 | 2.783 to 3.570 | 1.850 to 2.877 | 1.5 to 4.5 | runs/model.*.txt | model |
+| peaking_db, worst (loop_peaking) | 0.939 | 0.685 | 1.342 | under 2 | runs/model.*.txt | model |
+| lock_time_us, worst of 95.3 MHz, 100 MHz and a band boundary (lock_time) | 22.778 | 22.778 | 22.283 | at most 40 | runs/model.*.txt | model |
+| lock_bit_early (lock_bit_first) | 0 | 0 | 0 | 0 | runs/model.*.txt | model |
+| jitter_ps, 10 kHz to 40 MHz (jitter) | 0.323 | | | at most 1.5 (stretch 1.2) | runs/model.tt.txt | estimate from the schematic |
+| settle_hold_cycles (lock_settle) | 104 | 134 | 70 | at least 30 | runs/loop.*.txt | model and schematic |
+| tr_count_err (lock_tr_count) | 0 | 0 | 0 | 0 | runs/loop.*.txt | schematic |
+| tr_phase_shrink_pct (lock_tr_sign) | 53.36 | 66.57 | 47.69 | at least 5 | runs/loop.*.txt | schematic |
+| step_agree_err_pct (model_agree) | 2.57 | 3.33 | 0.39 | at most 20 | runs/loop.*.txt | model against schematic |
+| power_mw, whole deck with the phase loads (power) | 25.82 | 20.63 | 32.46 | at most 50 | runs/loop.*.txt | schematic |
+| hold_cycles, all-transistor loop at pump code 0 (lock_tt) | 72 | | | at least 30 | runs/tloop.tt.md | schematic |
+| quad_err_deg, eight seeds (quad_err) | 4.35 | 5.22, missed | 3.37 | at most 5 (stretch 3) | runs/qbuf.*.txt | schematic |
+| duty_trim_pct, eight seeds, four phases (duty_trimmed) | 49.64 to 50.64 | 49.35 to 50.47 | 49.71 to 50.62 | 49 to 51 | runs/duty.*.txt | schematic |
+| duty_raw_pct (duty_untrimmed, printed) | 47.41 to 52.24 | 40.80 to 51.31 | 48.58 to 51.49 | | runs/duty.*.txt | schematic |
+| wrong_order_starts (iq_order) | 0 | 0 | 0 | 0 | runs/iq.*.txt | schematic |
+| ref_spur_dbc (spur) | -89.4 | -87.7 | -90.3 | at most -42 | runs/spur.*.txt | schematic |
+| static phase offset | 2.4 ps | 2.7 ps | 4.6 ps | 12 ps budget | runs/spur.*.txt | schematic |
+| logic testbench failures, unknown outputs after reset (logic_bench, logic_reset) | 0, 0 | | | 0, 0 | runs/logic.tt.md | model |
+| pump up/down mismatch, worst code and output level (cp_match) | 1.01 % | 1.24 % | 1.30 % | at most 3 % | runs/cp.*.txt | schematic |
+| duty comparator offset, mean plus and minus 3 sigma of eight seeds (duty_comparator_offset) | -4.93 to 4.66 mV | | | within 6.3 mV | runs/strongarm.tt.txt | schematic |
 
-The loop bandwidth and peaking, lock time, jitter, spur, quadrature error, trimmed duty, I/Q order and the power row wait for benches that are not built yet.
+The jitter estimate splits into 0.200 ps from the VCO, 0.057 ps from the varactor bias, 0.188 ps from the pump and filter and 0.158 ps from the reference (runs/model.tt.txt); `make noise` draws the same budget by source.
 
-![Tuning curves of the 16 bands at tt, from the vco bench (schematic)](doc/tuning_curves.png)
+![Tuning curves of the 16 bands at tt, from the vco bench (schematic, runs/vco.tt.txt)](doc/tuning_curves.png)
 
-![Lock transient of the all-transistor loop at tt, from the tloop bench (schematic)](doc/lock_transient.png)
+![Lock transient of the all-transistor loop at tt, from the tloop bench (schematic, runs/tloop.tt.md)](doc/lock_transient.png)
 
-Both plots are drawn by tools/plots.py (`make plots`) from runs/vco.tt.txt and the last tloop run.
+![Phase noise by source at tt, from make noise (estimate from the schematic, runs/noise.tt.txt)](doc/phase_noise.png)
 
+The first two plots are drawn by tools/plots.py (`make plots`), the third by tools/noise.py.
 
 ## Using it
 
-The project needs ngspice 45, OpenVAF, Python 3.11 or newer with venv, GNU make, and the sign-off command `signoff`, which judges every figure against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+The project needs ngspice 45, OpenVAF, Verilator 5, Icarus Verilog, a C++ compiler, Python 3.11 or newer with venv, GNU make and GNU time, and the sign-off command `signoff`, which judges every figure against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make loop` | the all-transistor loop at typical (`CORNER=ss` or `ff` for the others), with its lock figures |
-| `make check` | builds the model, runs the Python tests, prints signoff/pending and runs `signoff run signoff/donq.toml` |
-| `make bench BLOCK=vco CORNER=ss` | one block bench at one corner; each figure is tagged schematic, extracted or model and recorded in runs/ |
-| `make model` | the behavioural loop with the Verilog-A oscillator (not yet fitted to the benches) |
-| `make swaps` | the loop with its blocks swapped from the model to transistors one at a time |
+| `make check` | builds the model and the logic's co-simulation library, runs the Python tests, prints signoff/pending and runs `signoff run signoff/donq.toml` |
+| `make bench BLOCK=vco CORNER=ss` | one bench at one corner; each figure is tagged schematic, extracted or model and recorded in runs/ |
+| `make model CORNER=ff` | the model bench at one corner: fit, bandwidth and peaking at every lock point, cold starts, jitter at tt |
+| `make loop` | the all-transistor loop at typical, with its lock figures |
+| `make logic` | the logic testbench and the reset test |
+| `make noise` | the jitter budget alone, and doc/phase_noise.png |
+| `make bands` | the logic testbench's band tables, from runs/vco.*.txt |
+| `make swaps` | the first loop's behavioural loop with blocks swapped to transistors one at a time (not part of CI) |
 | `make test` | the Python tests only |
 
-`make check` is the test command; `.ci/run` installs what it needs and calls it.
+`make check` is the test command; `.ci/run` installs what it needs, calls it, and prints the CPU time of every bench and the total at the end of its log.
 
 ## Status
 
-This is the first cut: every leaf block exists as hand-written transistors, and the whole loop locks on them at the typical corner. `signoff run signoff/donq.toml` ends with SIGNOFF OPEN, which is not a sign-off.
+Every leaf block is hand-written transistors, the logic is synthesisable SystemVerilog, and the loop is judged at tt, slow and fast by the fitted model, the transistor loop bench and the block benches. `signoff run signoff/donq.toml` ends with SIGNOFF OPEN, which is not a sign-off.
 
-- Met: band_low and band_high at tt, slow and fast, band_overlap at tt and slow, lock_tt (41 held cycles against 30), and the project's own rows iq_flop_i_lead, iq_flop_q_lead and monitor_stopped at every corner.
-- Missed: band_overlap at fast (-0.127). Most bands do not rise monotonically with vctrl at ff, 1.89 V and -40 C, and the cause is not found yet.
-- Pending for want of a bench: loop_bw, loop_peaking, lock_time, jitter, spur, quad_err, duty_trimmed, iq_order, power, lock_settle, lock_tr_count, lock_tr_sign, model_agree, the logic rows and the flow rows. The logic, the fitted model, the noise budget, the layout and the flow are not built.
-- Known weaknesses found on the way: local Kvco spans 32.9 to 126.9 MHz/V at tt, so bands 1 to 4 have no pump code that keeps the bandwidth inside 1.5 to 4.5 MHz (runs/loop_table.tt.txt), and the all-transistor deck is 705 devices and 30 to 33.5 minutes against 350 and 30 planned.
+- Missed: quad_err at slow, 5.22 degrees in one of 32 cases, from device mismatch in the converters (doc/notes/qbuf-converter-mismatch.md). A converter with twice the input devices met it in scratch runs but stopped the operating point of several decks at fast (doc/notes/cml2cmos-widened-operating-point.md). quad_err_stretch is missed at every corner.
+- Not built: the drawn core and its extraction, the logic through the stock flow (the flow rows), the datasheet, and the corner crossings.
+- Known weaknesses, each on the pending list: vctrl_ref's window scales with vdd, the divider runs free from start-up, C2 is 1.4 to 1.8 pF with the varactor load against 0.9 pF planned, the converters' trim step is 0.40 % at slow, and tloop holds 875 kit devices.
 
-signoff/pending lists every open item with its reason, and doc/design_review.rst keeps the review table. The design notes in doc/notes/ record each failure met and its fix. The slow and fast vco figures in the table above come from the signoff run of CI on 2026-12-21, after the bias ladder change (runs/signoff.ci.txt); runs/vco.slow.md and runs/vco.fast.md hold the earlier runs with their band tables. In that CI run the whole of `.ci/run` took 30 min 56 s and tloop 30 min 23 s, the first 18 min of it beside the three vco corners.
+signoff/pending lists every open item with its reason, and doc/design_review.rst keeps the review table. The design notes in doc/notes/ record each failure met and its fix. doc/logic.rst describes the logic.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | netlists/ | one hand-written SPICE subcircuit per leaf block, plus the oscillator level (qvco.spice) and the top level (donq.spice) |
-| benches/ | plain ngspice decks, one per block, the vco and tloop sign-off benches, the behavioural and swap loops |
-| model/ | the phase-domain Verilog-A oscillator and the behavioural detector and pump |
-| donq/ | Python: waveform reading, measurement and the loop equations |
-| tests/ | pytest tests; tests/cases/ holds the inputs the project wrote |
+| rtl/ | the calibration and lock logic, one SystemVerilog module a file, top donq_ctrl |
+| benches/ | plain ngspice decks, one per block, the sign-off benches, and the command benches (model.py, duty.py, spur.py, logic/) |
+| model/ | the phase-domain Verilog-A oscillator, the behavioural detector and pump, and the logic's co-simulation wrapper (model/cosim/) |
+| donq/ | Python: waveform reading, measurement, the loop equations, the fit, the cold start and the noise budget |
+| tools/ | bench runner, plots, noise budget, loop table, device count and CPU report |
+| tests/ | pytest tests; tests/cases/ holds the inputs the project wrote, tests/faults/ the planted bugs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | runs/ | the record of each run: command, time and figures |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the logic, the design notes and the plots |

@@ -1,53 +1,55 @@
 # vco bench at tt
 
-Command, run from /work/main on 2026-12-20:
+Command, run from /work/main through a scratch configuration that lists the project's cells and benches unchanged:
 
-    signoff sim signoff/donq.toml vco --corner tt
+    signoff sim build/work/vcofin/vcofin_tt.toml vco --corner tt
 
-The figures are from the run after the bias block's tap ladder went from 20 to 160 uA (doc/notes/bias-tap-recovery.md), made by `make bench BLOCK=vco CORNER=tt` (runs/vco.tt.txt). Wall time 18 min 39 s, beside other runs (161 transients of 11 to 16 ns at 2.8 ps maximum step). The run before the change took 15 min 45 s and gave f_low 2.8849 GHz, f_high 3.3742 GHz and overlap 0.337. Folder: build/signoff/donq.sim.vco/spec/vco/tt. Every figure below comes from the schematic.
-
-## Devices
-
-| Block | MOSFETs | Varactors | MIM | Resistors | Wire capacitors |
-|---|---|---|---|---|---|
-| qvco_core | 18 | 12 | 33 | 28 | 0 |
-| qvco_bias | 4 | 0 | 0 | 0 | 0 |
-| qvco_coils | ideal: 7 L, 7 R, 10 C, 1 K | | | | |
+The corner is tt, 1.8 V, 27 C. The run started at 2026-12-21T07:36:33Z and took 6:23.39 of wall time. The bench ran 16 transients of 90 ns, one per band, with vctrl stepped from 0.4 to 1.3 V in 0.15 V levels and a time step of 100 steps a cycle or finer. ngspice analysis time was 381 s summed over the transients (6.3 min), elapsed 383 s, on the 8-core machine with other runs beside it. Every figure comes from the schematic. The record with every printed figure is runs/vco.tt.txt.
 
 ## Figures
 
-| Figure | Value | Limit |
+| Figure | Value | Limit or aim |
 |---|---|---|
-| f_low_ghz | 2.8848 | at most 3.0496 |
-| f_high_ghz | 3.3740 | at least 3.20 |
-| overlap_min_frac | 0.327 | at least 0.25 |
-| iq_phase_deg (band 8, vctrl 0.85 V) | 90.04 | 90 is quadrature, I ahead |
-| rising_bands | 14 | 16 wanted |
+| f_low_ghz | 2.8623 | at most 3.0496 |
+| f_high_ghz | 3.4849 | at least 3.20 |
+| overlap_min_frac | 0.472 | at least 0.25 |
+| f_low_win_ghz | 2.8709 | at most 3.0496 |
+| f_high_win_ghz | 3.4678 | at least 3.20, and 3.30 at slow before extraction |
+| win_overlap_min_frac | 0.207 | 0.15 aimed |
+| rising_bands | 16 | 16 |
+| settle_rem_mhz | 0.354 | at most 1 |
+| settle_tau_ns (at the worst point) | 3.7 | |
+| iq_phase_deg (band 8, 0.85 V) | 90.05 | 90 is quadrature with I ahead |
+| local Kvco over 0.55 to 1.15 V, all bands | 61.5 to 112.7 MHz/V | |
+| greatest ratio of local Kvco inside one band | 1.23 | 2 |
+
+At the lock points (3.0496 to 3.20 GHz inside the window, bands 5 to 10) local Kvco is 68.6 to 94.0 MHz/V (runs/loop_table.tt.txt).
 
 ## Bands
 
-Frequencies over vctrl 0.4 to 1.3 V, local Kvco over 0.55 to 1.15 V (10 points of 0.1 V, each from its own operating point).
+Frequencies in GHz at the ends of the range and at three grid points inside the window, local Kvco in MHz/V over the four 0.15 V segments from 0.55 to 1.15 V, and the worst settled remainder of the band in MHz.
 
-| Band | fmin (GHz) | fmax (GHz) | Kvco min (MHz/V) | Kvco max (MHz/V) | Ratio |
-|---|---|---|---|---|---|
-| 00 | 3.2970 | 3.3740 | 65.9 | 126.9 | 1.93 |
-| 01 | 3.2553 | 3.3240 | 45.9 | 119.3 | 2.60 |
-| 02 | 3.2113 | 3.2767 | 32.9 | 113.1 | 3.43 |
-| 03 | 3.1733 | 3.2406 | 34.5 | 110.2 | 3.19 |
-| 04 | 3.1366 | 3.2060 | 41.6 | 108.5 | 2.61 |
-| 05 | 3.1068 | 3.1796 | 49.2 | 107.9 | 2.19 |
-| 06 | 3.0779 | 3.1528 | 54.9 | 106.8 | 1.94 |
-| 07 | 3.0539 | 3.1304 | 59.2 | 106.3 | 1.80 |
-| 08 | 3.0271 | 3.1034 | 61.2 | 104.1 | 1.70 |
-| 09 | 3.0059 | 3.0828 | 63.6 | 102.7 | 1.62 |
-| 10 | 2.9835 | 3.0603 | 65.3 | 102.2 | 1.56 |
-| 11 | 2.9639 | 3.0407 | 66.6 | 101.1 | 1.52 |
-| 12 | 2.9418 | 3.0177 | 67.0 | 99.2 | 1.48 |
-| 13 | 2.9231 | 2.9986 | 67.6 | 98.0 | 1.45 |
-| 14 | 2.9029 | 2.9775 | 67.8 | 96.5 | 1.42 |
-| 15 | 2.8848 | 2.9588 | 67.1 | 95.5 | 1.42 |
+| Band | fmin, 0.4 V | fmax, 1.3 V | 0.55 V | 0.85 V | 1.15 V | Kvco min | Kvco max | Remainder |
+|---|---|---|---|---|---|---|---|---|
+| 00 | 3.3925 | 3.4849 | 3.4057 | 3.4391 | 3.4678 | 92.0 | 112.7 | 0.23 |
+| 01 | 3.3454 | 3.4347 | 3.3581 | 3.3904 | 3.4181 | 88.9 | 109.4 | 0.35 |
+| 02 | 3.3031 | 3.3894 | 3.3154 | 3.3466 | 3.3734 | 86.0 | 105.8 | 0.35 |
+| 03 | 3.2602 | 3.3438 | 3.2721 | 3.3024 | 3.3283 | 83.3 | 102.9 | 0.33 |
+| 04 | 3.2204 | 3.3011 | 3.2318 | 3.2610 | 3.2861 | 80.8 | 99.2 | 0.26 |
+| 05 | 3.1809 | 3.2593 | 3.1921 | 3.2204 | 3.2447 | 78.5 | 96.5 | 0.35 |
+| 06 | 3.1450 | 3.2210 | 3.1558 | 3.1833 | 3.2068 | 76.2 | 94.0 | 0.19 |
+| 07 | 3.1086 | 3.1827 | 3.1192 | 3.1460 | 3.1689 | 74.2 | 91.6 | 0.24 |
+| 08 | 3.0729 | 3.1443 | 3.0830 | 3.1088 | 3.1310 | 72.0 | 88.1 | 0.21 |
+| 09 | 3.0392 | 3.1087 | 3.0491 | 3.0742 | 3.0957 | 70.2 | 86.1 | 0.20 |
+| 10 | 3.0080 | 3.0756 | 3.0176 | 3.0420 | 3.0630 | 68.6 | 83.8 | 0.26 |
+| 11 | 2.9767 | 3.0427 | 2.9861 | 3.0100 | 3.0304 | 66.9 | 82.1 | 0.27 |
+| 12 | 2.9462 | 3.0102 | 2.9553 | 2.9783 | 2.9983 | 65.3 | 79.5 | 0.26 |
+| 13 | 2.9170 | 2.9796 | 2.9259 | 2.9485 | 2.9679 | 63.8 | 78.1 | 0.20 |
+| 14 | 2.8896 | 2.9507 | 2.8983 | 2.9204 | 2.9393 | 62.5 | 76.2 | 0.20 |
+| 15 | 2.8623 | 2.9223 | 2.8709 | 2.8926 | 2.9112 | 61.5 | 74.9 | 0.19 |
 
-## Not met
+## Use of this run
 
-- Bands 1 to 5 have a local Kvco ratio above 2:1 (up to 3.4 at band 2), with the minimum at the low end of the window, and band 0 exceeds 120 MHz/V at its peak.
-- Two bands do not rise monotonically over the whole 0.4 to 1.3 V window (rising_bands = 14). The bench prints the count only, so which bands and where was not established in this run.
+- doc/tuning_curves.png was drawn from this record by the tuning_curves function of tools/plots.py.
+- Band 8 is the band nearest 0.85 V that holds 32 x 97.5 MHz. By a quadratic through its 0.85, 1.0 and 1.15 V points it reaches 3.1200 GHz at 1.006 V, where it tunes at 74 MHz/V. This run steps at 3 ps in band 8. The tloop preset is taken from the same curve at 3.1227 GHz, 1.042 V, to allow for the loop's 6 ps step (doc/notes/tloop-preset.md).
+- tools/loop_table.py wrote runs/loop_table.tt.txt from this record.

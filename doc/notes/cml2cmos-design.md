@@ -11,44 +11,35 @@ cml2cmos turns the buffer's differential swing into a rail-to-rail clock and dri
 
 ## Design
 
-- Two equal CMOS inverters (2.4 um NMOS, 3.5 um PMOS) take inp and inn straight from the buffer. They trip at 0.84 V, inside the 0.56 to 1.26 V swing of each buffer output. Each input presents the same devices, so the buffer is loaded alike on both sides.
-- A weak cross-coupled pair (0.42 um NMOS, 1 um PMOS) between the inverter outputs pa and pb holds them complementary. A stronger one adds hysteresis and delay (see cml2cmos-keeper-hysteresis.md).
-- pb drives a two-stage driver (2.5/4 um, then 7/18 um) into the phase load of about 70 fF.
-- The trim is a binary res_high_po ladder, 100 kohm for t0 down to 3.125 kohm for t5, whose common node has a Thevenin voltage of vdd·code/63. A 32.8 kohm resistor feeds that node into pb. A higher code pulls pb up for longer and gives a higher duty. The steps are linear by superposition and track vdd, because the bits are CMOS levels.
-- The input NMOS width and the weak first-driver PMOS were chosen so that a trim step moves both edges by the same time, and the pulse centre stays put (see cml2cmos-centre-shift.md).
+- Both buffer outputs come in through 30 fF of MIM to the gates ga and gb of two equal CMOS inverters (2.4 um NMOS, 3.1 um PMOS). Each inverter therefore switches about the mean of its buffer output, whatever the buffer's common mode (cml2cmos-threshold-reference.md). About 0.8 of the buffer swing reaches the gates.
+- The trim amplifier is an inverter (1.8 um NMOS, 2.6 um PMOS) whose input sits at its own trip point through 3.6 kohm of feedback. Its output vtrim biases gb through 6.5 kohm, so gb rests at the trip point of an inverter like xinbn and xinbp.
+- The trim bits drive a ladder of 12.5 kohm units whose common node sits at vdd·code/63 (cml2cmos-ladder-dnl.md). A 63 kohm feed resistor carries its current into the amplifier's input through a 2.2 kohm tap. A higher code lowers vtrim, so gb spends longer below the trip point, pb is high for longer and the duty rises. The step is a resistor ratio times vdd/63, which the buffer's slope turns into time, so it moves far less over corners than the first converter's current into pb (cml2cmos-trim-step-corners.md).
+- ga takes its bias from the tap, which rises as vtrim falls by about two thirds as much. pa then moves the other way, and the weak keeper between pa and pb carries that into pb. This keeps the pulse centre still over the trim range (cml2cmos-trim-centre.md).
+- pb drives a two-stage driver (2.5/5 um, then 7/18 um) into the phase load of about 70 fF.
+- The gates settle with a 0.25 ns pole, so a new code settles in about 1 ns. duty_sar waits 16 reference cycles for each bit.
 
-The cell has 12 MOSFETs and 7 resistors.
-
-## Trim
-
-| Code | t5 to t0 | Duty at tt |
-|---|---|---|
-| 0 | 000000 | 45.16 % |
-| 31 | 011111 | 50.42 % |
-| 32 | 100000 | 50.58 % (mid-scale) |
-| 33 | 100001 | 50.74 % |
-| 63 | 111111 | 55.27 % |
-
-The step is 0.158 % around code 32. A scratch copy of the bench deck swept all 64 codes, and every step rose by 0.141 to 0.182 %. The range is ±5 % about code 32, which is the room left for buffer, converter and load offsets at the corners.
+The cell has 14 MOSFETs, 26 resistors and 2 MIM capacitors.
 
 ## Results
 
-From runs/cml2cmos.tt.md (schematic, tt, the buffer driven at 0.8 V differential peak, clk0 loaded by three clkinv_2, 40 fF of wire, a duty_det and the iq_flop clock pin):
+From runs/cml2cmos.tt.txt, runs/cml2cmos.slow.txt and runs/cml2cmos.fast.txt (schematic). The buffer is driven with the oscillator's tank waveform at tt as the duty bench read it (mean 0.626 V, 0.658 V on each node, 0.151 V of second harmonic) at every corner. The converter under test makes clk0, loaded by three clkinv_2, 40 fF of wire, a duty_det and the iq_flop clock pin, and shares the buffer with clk180 and the divider's converter, both at code 32.
 
-| Figure | Value |
-|---|---|
-| Delay, buffer crossing to out at vdd/2 | 148.8 ps rising, 150.8 ps falling |
-| Rise and fall, 10 to 90 % | 55.5 ps, 54.0 ps |
-| Pulse-centre shift, code 0 to 63 | -0.06 ps |
-| Power at 3.2 GHz, loads charged through it | 1.43 mW |
-| Input capacitance, large signal | 8.6 fF on inp, 7.8 fF on inn |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Duty at code 0 | 43.35 % | 24.87 % | 46.05 % |
+| Duty at code 32 | 50.04 % | 46.92 % | 50.39 % |
+| Duty at code 63 | 56.16 % | 57.96 % | 54.50 % |
+| Step, code 31 to 32 and 32 to 33 | 0.199, 0.198 % | 0.402, 0.397 % | 0.132, 0.132 % |
+| Pulse-centre shift, code 0 to 63 | -0.02 ps | 6.92 ps | -0.57 ps |
+| Pulse-centre shift, code 16 to 48 | 0.01 ps | 1.27 ps | -0.27 ps |
+| Delay, buffer crossing to clk0 at vdd/2, rise and fall | 149.1, 149.2 ps | 185.7, 175.7 ps | 118.3, 119.5 ps |
+| Rise and fall, 10 to 90 % | 55.2, 49.6 ps | 71.5, 66.7 ps | 45.3, 40.1 ps |
+| Mean of clk0 less its crossing duty (edge_offset_pct) | -0.557 % | -0.595 % | -0.599 % |
+| Power, loads charged through it | 1.53 mW | 1.34 mW | 1.75 mW |
+| clk180's centre less half a cycle after clk0's (skew180_ps) | -1.62 ps | -1.75 ps | -1.53 ps |
 
-## Loading and quadrature
+At slow the three stages stretch a duty error, so the step is twice that of tt and the lowest codes fall away steeply. The slow corner's duty at code 32 lies below 50 %, so its trim works in the upper half, where the centre moves 1.3 ps over 32 codes. skew180_ps comes from the iq_flop clock pin on clk0 alone, which the top level balances with iq_dummy on the other phases (loads-phase.md).
 
-Every converter is the same cell, so their delays match only if their loads match. In a scratch copy of the bench deck without the iq_flop, clk0 came 1.83 ps earlier. The clock pin is about 8 fF of gate (a 2 um NMOS and four 0.84 um PMOS), so the delay moves by about 0.2 ps for each fF of load. The iq_flop clock pin on clk0 has no counterpart on clk180, and the d and dref pins on clk90 and clk270 are smaller, so the phases will need matching dummy loads to stay inside the 1.5° converter budget. The bench prints this as skew180_ps (-1.46 ps). Without the iq_flop it was +0.37 ps, from the two normal and one swapped converter on each buffer.
+In the qbuf bench the converters' mismatch adds 1.8 to 2.1° one sigma to a quadrature pair at tt, 2.4 to 2.8° at slow and 1.2 to 1.4° at fast, against the 1.5° share, and quad_err is missed at slow in one case of 32 (qbuf-converter-mismatch.md).
 
-## Open items
-
-- Only tt has been run. The duty at code 32 rests on the buffer common mode sitting near the input inverters' trip. In scratch copies of the bench deck, xrcm at 400 and 480 ohm (about ±48 mV of common mode) moved the duty at code 32 to 46.8 % and 54.0 %, which is 7.5 % per 100 mV. The ±5 % trim range therefore covers about ±65 mV between the two, and the corners have to show that it is enough.
-- The tank swing moves the duty too. At code 32 it was 48.9 % at 0.6 V and 51.5 % at 1.0 V differential peak (scratch copies of the bench deck).
-- The load balance between the four phases is a matter for the top level and the qbuf bench.
+At tt the six converters take 9.2 mW, which with the two buffers' 4.8 mW is inside the 6 mW and 12 mW kept for CML and for converters and drivers.

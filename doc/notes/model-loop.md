@@ -9,7 +9,7 @@ The two subcircuits carry the port lists of the transistor pfd and cp, so either
 | Part | Ports | Behaviour |
 |---|---|---|
 | pfd_beh | ref fb up upb dn dnb vdd vss | tristate, set on rising edges at vdd/2, reset 0.69·RC = 100 ps after both states are high |
-| cp_beh | up upb dn dnb out ibias en cpsel0 cpsel1 vdd vss | Icp = 150 uA + 50 uA·cpsel0 + 100 uA·cpsel1 into out while up, out of it while dn, none while en is low |
+| cp_beh | up upb dn dnb out ibias en cpsel0 cpsel1 vdd vss | code current i0 to i3 (150, 200, 250 and 300 uA unless set) into out while up, out of it while dn, none while en is low; each pulse starts at (1 + boost) times it and falls back with tau (boost 0 unless set) |
 
 Both are B-sources with small RC delays, and no XSPICE part is used, so there is no bridge delay or bridge jitter to set. The pump leaves ibias on a 24 kOhm resistor to vss, about 0.6 V at 25 uA, like the mirror diode it replaces. Each pump side fades out within about 0.15 V of its rail.
 
@@ -52,5 +52,5 @@ The loop zero at 1/(R·C1) = 1.25 Mrad/s leaves a closed-loop pole near it (1.40
 
 ## Open items
 
-- netlists/lpf.spice did not exist yet, so the recorded run used ideal R, C1 and C2 of the same values. The deck already includes the kit block by its ports (vctrl vss).
-- The deck is not registered in signoff/donq.toml, and the configuration does not load build/model/qvco.osdi.
+- The recorded run used ideal R, C1 and C2 of the same values, because netlists/lpf.spice did not exist yet. The deck now includes the kit block.
+- bloop and the swaps use the planned table of qvco.va, not a fitted one. The fitted loop is the model and loop benches of benches/model.py (model-fit.md, loopbench-design.md). bloop and the swaps run from tools/swaps.toml by `make swaps`, outside CI.

@@ -28,10 +28,15 @@ and load it in ngspice with `osdi build/model/qvco.osdi` in .spiceinit, or `pre_
 | phase0 | 0 | I phase at t = 0 (rad) |
 | sharp | 4 | tanh gain of the four phases (about 28 ps 10-90 % at 3.12 GHz) |
 | sharp_div | 40 | tanh gain of div (about 90 ps 10-90 %) |
+| phases_on | 1 | 0 holds ip, in, qp and qn at vss |
+| div_delay | 0 | delay of div behind the I phase (s) |
+| c_vctrl | 0 | varactor load on vctrl (F) |
 | vc0 to vc10 | 0, 0.2, 0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3, 1.5, 1.8 V | tuning grid |
 | fb_k | planned tt tuning | frequency of band b at vctrl = vck (Hz) |
 
 The band code is b0 + 2·b1 + 4·b2 + 8·b3, with each bit read as 1 above vdd/2. A set bit lowers the frequency, so band 0 is the highest. The frequency is linear between grid points and continues along the end segments outside vc0 to vc10.
+
+Long runs set phases_on = 0. The four phases then sit at vss and the time step follows div and the reference, not the 3.2 GHz outputs. div_delay stands for the buffer, converter and divider chain. It enters as a phase, div following sin((φ − 2π·f·div_delay)/32), because absdelay is wrong under OpenVAF. c_vctrl draws c_vctrl·dV/dt from vctrl, so a loop with transistor pump and filter around the model still sees the varactors' share of C2.
 
 ## Table form
 
@@ -54,9 +59,10 @@ These were run with the built OSDI file in ngspice at 6 ps maximum step:
 
 - Each of the 16 codes at 0.1, 0.85 and 1.7 V gave the table value (extrapolated where outside the grid) within 0.02 MHz, measured over 60 cycles.
 - Band 7 at 0.7845 V ran at 3.119998 GHz over 3600 cycles, with div at exactly 1/32 of it and qp 90° behind ip.
+- With phases_on, div_delay and c_vctrl added at their defaults, bloop (`signoff sim tools/swaps.toml bloop --corner tt`) gave the same figures as runs/bloop.tt.txt: 92 held cycles, 184.62 ns to settle, -14.64 ps held error.
 
 ## Limits
 
-- The divider has no delay of its own. A fitted delay would have to enter as a phase offset, because absdelay is wrong under OpenVAF.
+- div_delay is taken at the present frequency, so a frequency step moves div by 2π·Δf·div_delay at once instead of after the delay. At 0.8 ns and 1 MHz that is 5 mrad of the VCO phase, 0.25 ps.
 - The phase node reaches about 2·10⁴ V in a 1.1 µs run, and ngspice tolerances are relative to that value. The node is linear, and the 3600-cycle check above found no frequency error from it.
 - The model draws no supply current.

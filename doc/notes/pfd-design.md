@@ -30,24 +30,23 @@ A tristate detector leaves any start state once both sides have set and the rese
 
 ## Results
 
-From runs/pfd.tt.md (schematic, tt, ref through refbuf, fb_clk from div8_static, the pump at 250 uA as load with its output held):
+From runs/pfd.tt.md (schematic, ref through refbuf, fb_clk from div8_static, the pump at its 250 uA code as load with its output held):
 
-| Figure | Value |
-|---|---|
-| Reset pulse at zero error | 104.0 ps |
-| Up minus down width at zero error | -2.2 ps |
-| Path delays, ref to up and fb to dn | 152.7 ps and 153.6 ps, difference 0.9 ps |
-| Static offset with the pump, out at 0.55, 0.85 and 1.15 V | -3.9, +1.8 and +3.1 ps |
-| Gain, -20 to +20 ps | 1.32 |
-| Gain, -200 to +200 ps | 1.06 |
-| fb_clk at 90 MHz against 100 MHz | up on 55.0 %, dn on 0.9 % |
-| Power, one zero-error cycle with the pump gates | 140 uW |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Reset pulse at zero error (ps) | 104.0 | 134.3 | 77.7 |
+| Up minus down width at zero error (ps) | -2.3 | -3.4 | -2.2 |
+| Path delays, ref to up and fb to dn (ps) | 152.8, 153.6 | 197.1, 197.6 | 116.1, 116.8 |
+| Path difference (ps) | -0.8 | -0.5 | -0.7 |
+| Static offset with the pump, out at 0.55, 0.85 and 1.15 V (ps) | -4.2, 2.0, 3.2 | -4.8, 1.5, 3.8 | -3.5, 3.1, 4.8 |
+| Gain, -20 to +20 ps | 1.32 | 1.37 | 1.27 |
+| Gain, -200 to +200 ps | 1.06 | 1.09 | 1.04 |
+| fb_clk at 90 MHz against 100 MHz, five fb_clk cycles | up on 39.1 %, dn on 0.9 % | 39.5 %, 1.1 % | 26.7 %, 1.2 % |
+| Power, one zero-error cycle with the pump gates (uW) | 140 | 126 | 179 |
 
-The static offset is the pin error (fb_clk minus ref) at which the net pump charge of one reference cycle is zero, so a positive offset means ref leads in lock. The gains are the slope of the up minus down width against the phase error. Both pulses are present down to zero error, so there is no dead zone.
-
-The same deck at the slow corner (`--corner slow`, schematic) gave a reset pulse of 134.3 ps against the 150 ps limit, a path difference of 0.6 ps, a gain near zero of 1.37 and static offsets of -5.0, +0.3 and +5.5 ps.
+The static offset is the pin error (fb_clk minus ref) at which the net pump charge of one reference cycle is zero, so a positive offset means ref leads in lock. The gains are the slope of the up minus down width against the phase error. Both pulses are present down to zero error, so there is no dead zone. upb falls 15 to 20 ps ahead of up at every corner, so the pump's two up switches are never both off at the set edge (cp-slow-up-headroom.md).
 
 ## Open items
 
-- The width gain near zero error is 1.32. In charge, the slope near zero is 0.366 fC/ps against a 248 uA pump, 1.47 times the nominal gain, which will raise the loop bandwidth near lock unless the model takes it from this bench (pfd-gain-near-zero.md).
-- The offset changes by 7.0 ps from 0.55 to 1.15 V at tt and by 10.5 ps at slow. What part of that comes from the pump's match against out and what part from the switching edges has not been separated. The fast corner has not been run.
+- The width gain near zero error is 1.32 at tt. In charge, the slope near zero is 0.378 fC/ps against a 252 uA pump, 1.50 times the nominal gain, which will raise the loop bandwidth near lock unless the model takes it from a bench (pfd-gain-near-zero.md).
+- The offset changes by 7.4 ps from 0.55 to 1.15 V at tt, 8.6 ps at slow and 8.3 ps at fast. The pump's DC match at code 2 moves by 1.4 % over that range at tt and 1.9 % at slow (runs/cp.tt.md), which accounts for about 1.5 and 2.5 ps at the reset pulse of each corner, so most of the change comes from the switching edges. That split is an estimate, not a separate run.

@@ -1,13 +1,13 @@
-# QVCO first cut
+# QVCO design
 
-The oscillator is two NMOS cross-coupled LC tanks whose tail nodes are tied through a coupled coil pair, as in "A Low-Phase-Noise 5-GHz CMOS Quadrature VCO Using Superharmonic Coupling" (sections II and V). The pair resonates near twice the output frequency in the odd mode, so the tanks' second harmonics run in anti-phase and the outputs run in quadrature. A top-side PMOS mirror feeds 2.5 mA into each tank's centre tap, and the two centre taps are strapped together. Four directivity devices set the sense, I ahead of Q.
+The oscillator is two NMOS cross-coupled LC tanks whose tail nodes are tied through a coupled coil pair, after "A Low-Phase-Noise 5-GHz CMOS Quadrature VCO Using Superharmonic Coupling" (sections II and V). The pair couples the tanks' second harmonics in anti-phase, so the outputs run in quadrature, and four directivity devices set the sense, I ahead of Q. A top-side PMOS mirror feeds 2.5 mA into each tank's centre tap, and the two centre taps are strapped together. Unlike the paper's circuit, the tail pair resonates near 12 GHz, well above twice the output frequency (qvco-tail-resonance.md).
 
 The design is split in three leaves and one connecting level:
 
 | File | Contents |
 |---|---|
-| netlists/qvco_core.spice | Switching pairs, directivity devices, quench switches, fixed and decoupling MIMs, sectioned varactors, two 4-bit banks. Mirrored between I and Q. |
-| netlists/qvco_coils.spice | Ideal pi models of the four 5 nH tank coils (Q of 10 at 3.2 GHz), the centre-tap strap and the 2.5 nH tail pair (k = 0.55, odd-mode Q of 10 at 6.4 GHz). |
+| netlists/qvco_core.spice | Switching pairs, directivity devices, quench switches, fixed and tap MIMs, sectioned varactors, two 4-bit banks. Mirrored between I and Q. |
+| netlists/qvco_coils.spice | Ideal pi models of the four 5 nH tank coils (Q of 10 at 3.2 GHz), the centre-tap strap and the 0.7 nH tail pair (k = 0.55, odd-mode Q of 10 at 6.4 GHz). |
 | netlists/qvco_bias.spice | PMOS mirror, 1:25 from the 100 uA of ibias_vco into each centre tap, with an enable pull-up. |
 | netlists/qvco.spice | Connects the three leaves. Included by the decks, not a cell. |
 
@@ -19,18 +19,21 @@ The design is split in three leaves and one connecting level:
 | si, sq | Tail nodes of the I and Q pairs (core to coils only). |
 | ti, tq | Centre taps (bias to coils only). |
 | vctrl | Varactor wells. A higher vctrl gives a higher frequency. |
-| vb0, vb1, vb2 | Varactor section taps from the bias block, 0.55, 0.85 and 1.15 V at vdd = 1.8 V. |
+| vb0, vb1, vb2 | Varactor section taps from the bias block, 0.45, 0.95 and 1.45 V at vdd = 1.8 V. |
 | bi0..bi3, bq0..bq3 | Band code, bit 3 the MSB. A bit at vdd switches its capacitor in. Band 0 is the highest frequency and band 15 the lowest. Both tanks get the same code. |
 | ibias | Diode of the PMOS mirror, sunk by ibias_vco. |
 | en | At vdd the oscillator runs. At 0 qvco_bias turns its current off and the core's PMOS quench switches short each tank, so that the next rising edge of en restarts both tanks from a balanced state. The sequencer uses this to restart the core when I does not lead. |
 
 ## Sizing
 
-- Tank coils of 5 nH put the 2.5 mA tanks at their voltage limit (about 0.75 V on each node around a 0.87 V common mode). At 2 nH the swing was current-limited and the tanks locked in phase.
-- The switching pairs are 24/0.15 lvt devices. The directivity devices are 8/0.15, a third of the pair's W/L, because the 1 % size of the paper did not turn a start kicked with Q ahead. They pull the frequency about 7 % above the tank resonance.
-- Each tank side has three varactor sections (cap_var_lvt, 4.5/0.18, 2, 3 and 3 fingers on vb0, vb1 and vb2), each coupled through 167 fF and biased through 20 kohm, a 40 MHz pole. By hand, the gate resistors add about 10 % to the tank loss.
-- The binary banks use MIM of 11.9, 24, 47 and 95 fF per side and lvt switches of 6.4 to 51 um. Each switch node is biased from its tank node through 100 kohm, so that an off node never swings below vss.
-- A 151 fF MIM across each tank sets the band centre, and 5.2 pF on each varactor tap keeps the ladder taps still while the gates pump charge.
+- Tank coils of 5 nH put the 2.5 mA tanks at their voltage limit.
+- The switching pairs are 14/0.15 lvt devices, narrow enough that 2.6 mA needs the gate drive that holds the tank common mode near 0.7 V, where cml_buf is biased (qvco-tank-common-mode.md).
+- The directivity devices are 10/0.15 lvt, 0.7 of the pair's W/L, so that a Q-ahead start of the size the sequencer's restart leaves turns to I ahead (qvco-directivity-size.md).
+- Each tank side has three varactor sections (cap_var_lvt, 7.3/0.18, 8 fingers) on taps 0.5 V apart, each coupled through 64 fF and biased through 9 kohm. The coupling capacitor is smaller than the varactor, which evens out Kvco between the corners (qvco-kvco-spread.md). Each tap carries 0.25 pF.
+- The binary banks use MIM of 18.8, 35, 68 and 134 fF per side and lvt switches of 9, 18, 36 and 72 um. The LSB has 5 % more area than binary (qvco-tuning-range.md). Each switch node is biased from its tank node through 25 kohm, so that an off node never swings below vss (qvco-bank-off-nodes.md).
+- A 132 fF MIM across each tank places the range so that the window edges hold with 20 to 30 MHz to spare at slow and fast.
+
+The capacitor values are those of an AC run of each MIM alone at tt, 1 GHz.
 
 ## Results
 
@@ -38,18 +41,23 @@ All figures come from the schematic. The run records are in runs/.
 
 | Figure | tt | slow | fast | Row |
 |---|---|---|---|---|
-| f_low_ghz | 2.885 | 2.762 | 2.990 | at most 3.0496 |
-| f_high_ghz | 3.374 | 3.207 | 3.617 | at least 3.20 |
-| overlap_min_frac | 0.337 | 0.432 | -0.110 | at least 0.25 |
-| rising_bands | 14 | 16 | 4 | |
-| iq_phase_deg | 90.03 | 90.04 | 90.03 | |
+| f_low_ghz | 2.862 | 2.728 | 3.018 | at most 3.0496 |
+| f_high_ghz | 3.485 | 3.340 | 3.628 | at least 3.20 |
+| overlap_min_frac | 0.472 | 0.457 | 0.435 | at least 0.25 |
+| f_low_win_ghz | 2.871 | 2.739 | 3.028 | at most 3.0496 |
+| f_high_win_ghz | 3.468 | 3.331 | 3.615 | at least 3.20, 3.30 at slow |
+| win_overlap_min_frac | 0.207 | 0.230 | 0.162 | 0.15 aimed |
+| rising_bands | 16 | 16 | 16 | 16 |
+| settle_rem_mhz | 0.35 | 0.51 | 0.18 | at most 1 |
+| local Kvco at the lock points (MHz/V) | 69 to 94 | 86 to 108 | 62 to 93 | 55 to 120 aimed |
+| iq_phase_deg | 90.05 | 90.03 | 90.03 | |
+| I/Q error with a 0.2 % tank offset, bands 0 and 15 (deg) | 0.34 | 0.38 | 0.23 | 1.5 budget |
+| wrong_order_starts (iq bench) | 0 | 0 | 0 | 0 |
 
-Slow and fast were run once for information, without tuning. At tt the centre taps carry 2.55 mA each and the VCO draws 9.4 mW. The tail pair resonates at 6.39 GHz in the odd mode and 11.86 GHz in the even mode with 145 fF on each tail node. vctrl sees 210 fF at 0.4 V, 126 fF at 0.85 V and 90 fF at 1.15 V (small-signal at rest, scratch AC run). Kicked starts with I ahead, Q ahead and in phase all end with I ahead at tt (qvco-iq-starts.md).
+In oscillation the tank nodes sit at 0.68 to 0.73 V with 0.78 to 1.52 V peak differential over bands 0 and 15 and the three corners (runs/qvco_quadrature.md). At tt the centre taps carry 2.61 mA each while oscillating and the VCO draws 9.59 mW (runs/qvco_bias.tt.md). The tail pair resonates at 12.1 GHz in the odd mode and 22 GHz in the even mode with 145 fF on each tail node (runs/qvco_coils.tt.md). vctrl sees 930 fF at 0.4 V, 675 fF at 0.85 V and 540 fF at 1.15 V (small-signal at rest, band 8, scratch AC run of an earlier candidate, not repeated on the final netlists).
 
 ## Open points
 
-- At fast the bands do not rise monotonically and the overlap row is missed. The cause was not found in this pass.
-- At tt two bands are not monotonic over the whole window, bands 1 to 5 have a Kvco ratio above 2:1, and bands 0 and 1 peak above 120 MHz/V.
-- The device count of qvco_core is 91, above the budget of about 80. The 16 bank bias resistors, the three tap decoupling capacitors and the two fixed capacitors account for the difference.
-- The strong directivity devices run the tanks off resonance, which costs phase noise and may raise the quadrature error under mismatch. The qbuf bench will show the latter.
-- The vb taps of the bias block have about 22 kohm of source impedance. The decoupling in the core covers it, but buffered taps would let it go.
+- Every kicked Q-ahead start of up to 80 mV turns to I ahead at every corner in bands 0 and 15 (runs/qvco_quadrature.md). The iq bench's 0.5 V Q-ahead kick stays Q ahead in both bands at every corner and relies on the restart through en (iq-bench.md).
+- The directivity devices run the tanks off resonance, which costs phase noise. The noise budget will show how much.
+- The varactor load on vctrl is about five times that of the first cut, which adds to the loop filter's C2 (qvco-kvco-spread.md).

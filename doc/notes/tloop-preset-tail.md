@@ -4,4 +4,4 @@ With the taps fixed, the all-transistor loop started at vctrl = 0.955 V settled 
 
 The preset came from the vco bench, which reads each point 6 to 10 ns after its start, before the varactor taps have settled. In the loop, band 6 needs about 1.008 V for 32 x 97.5 MHz, so the start was a 5 MHz frequency step as well as the 0.3 ns phase step. The filter zero sits at 199 kHz, and the charge that step left on C1 decays with a closed-loop pole near it, about 0.6 us.
 
-The deck now presets vctrl and the filter's zero node to 1.008 V, the lock point read from that run. The vco bench still reports the early frequency, and the fitted model must take its band table from settled points.
+The deck then preset vctrl and the filter's zero node to 1.008 V, the lock point read from that run. The vco bench now reads settled points, and the preset is taken from its table with a correction for the loop's time step (tloop-preset.md).
