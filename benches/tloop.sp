@@ -118,6 +118,6 @@ echo "first_fb_ns = $first_fb_ns"
 echo "power_mw = $&power_mw"
 let iq_lead_final = v(iq_lead)[length(v(iq_lead)) - 1] gt half
 echo "iq_lead_final = $&iq_lead_final"
-rusage time
+rusage
 .endc
 .end
