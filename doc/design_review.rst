@@ -182,7 +182,8 @@ the oscillator at fast and tt.
      - The duty bench drives each decision from a settled start, the model switches off its
        3.2 GHz outputs for long runs, the cold start runs the logic through Verilator, and each
        bench measures only what its figures need.
-     - CI prints each bench's CPU time and the total (@@CI@@).
+     - CI prints each bench's CPU time and the total: 140.2 CPU-minutes and 38.2 minutes of
+       wall time for the whole signoff run on 8 cores (runs/cpu.ci.txt, runs/signoff.ci.txt).
    * - 15
      - The trapezoidal rule runs a tank 0.13 % slow at 50 steps a cycle and 0.03 % at 100, so a
        preset from the bench can't land within 1 MHz of the loop's lock point, and two short

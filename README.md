@@ -16,7 +16,7 @@ donq is a 3.2 GHz four-phase clock PLL for the quarter-rate transmitter of a 12.
 
 ## Results
 
-Every figure below is from a run recorded in runs/. "Schematic" means the hand-written netlists with estimated wire loads and no layout. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. Nothing has been extracted yet. The sign-off run of CI is recorded in runs/signoff.ci.txt, and the figures there are the ones that count.
+Every figure below is from a run recorded in runs/. "Schematic" means the hand-written netlists with estimated wire loads and no layout. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. Nothing has been extracted yet. The sign-off run of CI on a clean clone is recorded in runs/signoff.ci.txt (worst value of every row, SIGNOFF OPEN) and runs/cpu.ci.txt (140.2 CPU-minutes of simulation, 38.2 minutes of wall time on 8 cores); its worst values agree with the table below.
 
 | Figure (row) | tt | slow | fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
