@@ -1,12 +1,11 @@
 import re
-import resource
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from donq.command import BenchError, environment, simulate  # noqa: E402
+from donq.command import BenchError, cpu_seconds, environment, simulate  # noqa: E402
 from donq.spur import SpurError, tank_waveform  # noqa: E402
 from donq.waveform import WaveformError, read_raw  # noqa: E402
 
@@ -174,12 +173,6 @@ def main():
     print(f"tank_elapsed_s = {elapsed(tank_log):.1f}")
     print(f"phases_elapsed_s = {elapsed(log):.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
-
-
-def cpu_seconds():
-    """User and system time of this script and every ngspice it ran."""
-    return sum(usage.ru_utime + usage.ru_stime
-               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ from donq.spur import (  # noqa: E402
     SpurError, acceptable_points, cycle_frequencies, fm_spur_dbc, fundamental, greatest_kvco,
     local_slope, zero_crossing,
 )
-from donq.command import BenchError, environment, simulate  # noqa: E402
+from donq.command import BenchError, cpu_seconds, environment, simulate  # noqa: E402
 from donq.waveform import WaveformError, read_raw  # noqa: E402
 
 # LOCK WINDOW
@@ -350,12 +349,6 @@ def main():
     print(f"ripple_first_mv = {amplitude * 1e3:.5f}")
     print(f"ref_spur_dbc = {fm_spur_dbc(lock.kvco, amplitude, fref):.2f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
-
-
-def cpu_seconds():
-    """User and system time of this script and every ngspice it ran."""
-    return sum(usage.ru_utime + usage.ru_stime
-               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -47,3 +48,9 @@ def simulate(env, name, deck):
         if first and attempt < len(steps) and any(OVERFLOW in line for line in bad):
             continue
         raise BenchError(f"{name}.sp failed (exit {done.returncode}): {bad[:3] or log[-300:]}")
+
+
+def cpu_seconds():
+    """User and system time of this script and every ngspice it ran."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))

@@ -46,3 +46,12 @@ def test_run_without_a_time_is_reported(tmp_path):
 
 def test_missing_run_folder_fails(tmp_path):
     assert cpu_report.main(["cpu_report.py", str(tmp_path / "none")]) == 1
+
+
+def test_fault_run_without_a_time_is_reported(tmp_path):
+    _run(tmp_path / "spec" / "iq", "tt", run="Total elapsed time (seconds) = 30 \n")
+    _run(tmp_path / "faults" / "directivity" / "run" / "spec" / "iq", "tt", run="wrong_order_starts = 8\n")
+    (tmp_path / "faults" / "band_sign").mkdir(parents=True)
+    _, total, unknown = cpu_report.report(tmp_path)
+    assert total == 30
+    assert unknown == ["fault band_sign", "fault directivity/iq/tt"]

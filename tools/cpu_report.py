@@ -54,8 +54,12 @@ def report(folder):
     for fault in sorted(path for path in faults.iterdir() if path.is_dir()) if faults.is_dir() else []:
         fault_spec = fault / "run" / "spec"
         if not fault_spec.is_dir():
+            unknown.append(f"fault {fault.name}")
+            lines.append(f"| fault {fault.name} | | no run folder |")
             continue
-        seconds = sum(row[2] for row in bench_table(fault_spec))
+        rows = bench_table(fault_spec)
+        seconds = sum(row[2] for row in rows)
+        unknown += [f"fault {fault.name}/{bench}/{name}" for bench, _, _, missing in rows for name in missing]
         total += seconds
         lines.append(f"| fault {fault.name} | | {seconds / 60:.1f} |")
     lines.append(f"| all | | {total / 60:.1f} |")
