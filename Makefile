@@ -4,10 +4,11 @@ PYTHON_SYSTEM ?= /usr/bin/python3
 VENV          := build/venv
 PY            := $(VENV)/bin/python
 CONFIG        := signoff/donq.toml
+CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK         ?= vco
 CORNER        ?= tt
 
-.PHONY: all build venv osdi cosim test bench loop model swaps plots logic bands noise check clean
+.PHONY: all build venv osdi cosim layout layout-png test bench loop model swaps plots logic bands noise datasheet check clean
 
 all: build
 
@@ -32,6 +33,16 @@ cosim: build/cosim/donq_cosim.so
 
 build/cosim/donq_cosim.so: model/cosim/donq_cosim.sv model/cosim/build.py $(wildcard rtl/*.sv)
 	$(PYTHON_SYSTEM) model/cosim/build.py build/cosim
+
+# LAYOUT
+# The script draws and extracts qvco_core. Its fingers are then merged into the schematic's
+# device form, which the benches simulate.
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/qvco_core.tcl
+	$(PYTHON_SYSTEM) tools/merge_fingers.py build/layout/qvco_core.pex.spice build/layout/qvco_core.sim.spice
+
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py
 
 # TESTS AND BENCHES
 test: venv
@@ -63,11 +74,19 @@ plots: build
 	$(PY) -m pip install --quiet -e '.[plots]'
 	$(PY) tools/plots.py
 
+# DATASHEET
+# The last sign-off runs of donq and qvco_core must be recorded in runs/signoff.ci.txt first.
+datasheet: venv
+	$(PY) tools/datasheet.py
+
 # SIGN-OFF
-# The CPU time of the whole sign-off run, simulations included, goes to build/signoff.cpu.
-check: build test
+# Every configuration in signoff/ is run. The CPU time of each run,
+# simulations included, goes to build/signoff.NAME.cpu.
+check: build layout test
 	cat signoff/pending
-	/usr/bin/time -f '%U %S %e' -o build/signoff.cpu signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do \
+	  /usr/bin/time -f '%U %S %e' -o build/signoff.$$(basename $$config .toml).cpu signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -60,7 +60,8 @@ coqn oqn 0 26f
 * step. An .ic on the tank with a 0.1 or 1 ps first step threw a varactor's model out of
 * range (cosh overflow) on the first step in one or two slow seeds.
 ikick 0 ip pwl(0 0 20p 0 70p 1m 120p 0)
-.options method=trap klu itl1=500 gminsteps=0 itl4=40 noinit
+* KLU fails at the first time step of the extracted core, and the sparse solver does not.
+.options method=trap sparse itl1=500 gminsteps=0 itl4=40 noinit
 
 .control
 set filetype=binary

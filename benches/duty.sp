@@ -97,7 +97,8 @@ xclk clksrc 0 0 vdd vdd duty_clk sky130_fd_sc_hd__clkinv_2
 * The averages start near their settled level, so the first run leaves them close.
 .ic v(avg0)={vdd/2} v(xp0.xdet.n1)={vdd/2} v(avg90)={vdd/2} v(xp90.xdet.n1)={vdd/2}
 .ic v(avg180)={vdd/2} v(xp180.xdet.n1)={vdd/2} v(avg270)={vdd/2} v(xp270.xdet.n1)={vdd/2}
-.options method=trap klu
+* KLU fails at the first time step of the extracted core, and the sparse solver does not.
+.options method=trap sparse
 
 .control
 * Each decision loads decide.sp, which includes this deck (run.sp in the run folder) after

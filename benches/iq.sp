@@ -57,7 +57,8 @@ xiq clk0 clk270 clk90 iq_lead vdd 0 iq_flop
 xiqdum90 clk90 vdd 0 iq_dummy
 xiqdum270 clk270 vdd 0 iq_dummy
 
-.options method=trap klu itl1=500 gminsteps=0 itl4=40
+* KLU fails at the first time step of the extracted core, and the sparse solver does not.
+.options method=trap sparse itl1=500 gminsteps=0 itl4=40
 
 .control
 set noaskquit

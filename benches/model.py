@@ -2,7 +2,6 @@ import json
 import os
 import re
 import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from donq import fit, loop  # noqa: E402
 from donq.coldstart import ColdStartError, lock_times  # noqa: E402
+from donq.command import run_deck  # noqa: E402
 from donq.measure import MeasureError, crossings, lock_cycles  # noqa: E402
 from donq.waveform import WaveformError, read_raw  # noqa: E402
 
@@ -23,14 +23,7 @@ WINDOW = (0.55, 1.15)          # V, lock points the logic accepts
 SPAN = (3.0496e9, 3.20e9)      # Hz, 32 times 95.3 to 100 MHz
 PUMP_NOMINAL = (150e-6, 200e-6, 250e-6, 300e-6)
 STEP = 6e-12                   # 50 steps a cycle, as the transistor loop runs
-# The varactor model can overflow a cosh in the first steps of a transient, and whether it does
-# turns on the size of the first step, so a deck that fails so runs again with the next one.
-FIRST_STEPS = ("0.1p", "0.03p", "1p")
-OVERFLOW = "out of range for cosh"
-# The whole IP's operating point can also overflow it once every stepping method has failed. A
-# last attempt raises the conductance that ngspice puts across every junction to 0.1 nS, far
-# below anything a deck here measures.
-GMIN_RETRY = ".options gmin=1e-10"
+# The decks use the sparse solver, because KLU fails at the first time step of the extracted core.
 STAIR = (0.4, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.3)
 FIRST_DWELL, DWELL, TAIL = 12e-9, 8e-9, 3e-9
 FREF_LOOP = 97.5e6             # the loop bench's lock point, as tloop
@@ -118,36 +111,17 @@ class Simulator:
         return self._sc
 
     def run(self, name, title, body, includes=(), kit=True):
-        """Run one deck. When the varactor model overflows, a deck whose transient reads {first} as its
-        first step is run again with the next of FIRST_STEPS, and every deck gets a last run with
-        GMIN_RETRY."""
-        folder = self.corner.folder
+        """Run one deck, with the varactor retries of donq.command.run_deck."""
         lines = [title]
         if kit:
             lines += [f".include {self.corner.header}", f".include {self.corner.netlist}"]
         else:
             lines += [f".param vdd={self.corner.vdd}"]
         lines += [f".include {path}" for path in includes]
-        deck = folder / f"{name}.sp"
-        steps = FIRST_STEPS if "{first}" in body else (None,)
-        attempts = [(first, []) for first in steps] + [(steps[0], [GMIN_RETRY])]
-        for first, options in attempts:
-            text = body.replace("{first}", first) if first else body
-            deck.write_text("\n".join(lines + options) + "\n" + text.strip() + "\n.end\n")
-            before = resource.getrusage(resource.RUSAGE_CHILDREN)
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            self.cpu[name] = self.cpu.get(name, 0.0) + after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-            log = done.stdout + done.stderr
-            (folder / f"{name}.log").write_text(log)
-            self.runs += 1
-            failed = [line for line in log.splitlines()
-                      if re.search(r"^\s*error\b|\berror:|simulation\(s\) aborted|timestep too small", line, re.I)]
-            if not failed or not any(OVERFLOW in line for line in failed):
-                break
-        if done.returncode or failed:
-            reason = failed[0].strip() if failed else f"exit code {done.returncode}"
-            raise BenchError(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")
+        deck = "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+        log, cpu = run_deck(self.corner.folder, name, deck, gmin_retry=True, error=BenchError)
+        self.cpu[name] = self.cpu.get(name, 0.0) + cpu
+        self.runs += 1
         return log
 
     def raw(self, name):
@@ -222,7 +196,7 @@ def measure_band(sim, band, points, charge=False):
     body = OSCILLATOR.format(bands=band_sources(band, vdd)) + BUFFER_LOADS + f"""
 vc vctrl 0 {pwl(times)}
 {KICK.format(node="ip")}
-.options method=trap klu itl1=500 gminsteps=0 itl4=40
+.options method=trap sparse itl1=500 gminsteps=0 itl4=40
 .control
 save v(ip) v(in) i(vc)
 tran {{first}} {stop:.4e} 0 {STEP:.3e}
@@ -365,7 +339,7 @@ rfb fbsrc fb_in 50
 cpadfb fb_in 0 1p
 {blocks}
 vout out 0 {vctrl:.4f}
-.options method=trap klu itl1=500 gminsteps=0 itl4=40
+.options method=trap sparse itl1=500 gminsteps=0 itl4=40
 .control
 save v(refp) v(fb) i(vout)
 tran 0.1p {stop:.4e} 0 {CHARGE_STEP:.3e}
@@ -496,7 +470,7 @@ vcpoff pump4 0 dc {vctrl:.4f} ac 1
 * the varactor model.
 .nodeset v(xip.xpfd.uqb)={vdd} v(xip.xpfd.dqb)={vdd} v(xip.ip)=0.83 v(xip.in)=0.83 v(xip.qp)=0.83 v(xip.qn)=0.83
 .nodeset v(ip2)=0.83 v(in2)=0.83 v(qp2)=0.83 v(qn2)=0.83
-.options klu itl1=500
+.options sparse itl1=500
 .control
 * One sweep, so that the operating point of the whole IP is solved once
 ac dec 1 1k 100meg
@@ -579,7 +553,7 @@ vrstb rstb 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 50e-12:.4e} {vdd})
 .ic v(vctrl)={vpreset:.5f} v(xip.xlpf.zero)={vpreset:.5f}
 .ic v(xip.xpfd.uqb)={vdd} v(xip.xpfd.dqb)={vdd} v(xip.xdiv4.q1)=0 v(xip.xdiv4.q2)=0
 {KICK.format(node="xip.ip")}
-.options method=trap klu itl1=500 gminsteps=0 itl4=40
+.options method=trap sparse itl1=500 gminsteps=0 itl4=40
 .control
 save {' '.join(saves)}
 {f"stop when v(fb_clk) > {0.85 * vdd:.3f}" if until_fb else ""}
@@ -883,7 +857,7 @@ coqn oqn 0 26f
 {chr(10).join(loads)}
 {KICK.format(node="ip")}
 .ic v(xdiv4.q1)=0 v(xdiv4.q2)=0
-.options method=trap klu itl1=500 gminsteps=0 itl4=40
+.options method=trap sparse itl1=500 gminsteps=0 itl4=40
 .control
 save v(ip) v(in) v(divclk) v(div4) v(fb_clk) v(clk0)
 tran {{first}} {stop:.4e} 0 {STEP:.3e}

@@ -82,7 +82,8 @@ xiqdum270 clk270 vdd 0 iq_dummy
 .ic v(xload180.xdet.n1)={avg180*vdd} v(xload180.avg)={avg180*vdd}
 .ic v(xload270.xdet.n1)={avg270*vdd} v(xload270.avg)={avg270*vdd}
 
-.options method=trap klu itl1=500 gminsteps=0 itl4=40
+* KLU fails at the first time step of the extracted core, and the sparse solver does not.
+.options method=trap sparse itl1=500 gminsteps=0 itl4=40
 
 .control
 set noaskquit

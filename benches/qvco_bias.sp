@@ -32,7 +32,8 @@ cbqp qp 0 14f
 cbqn qn 0 14f
 ikick 0 ip pwl(0 0 20p 0 70p 1m 120p 0) $ 50 fC start
 
-.options method=trap klu itl1=500 gminsteps=0 itl4=40
+* KLU fails at the first time step of the extracted core, and the sparse solver does not.
+.options method=trap sparse itl1=500 gminsteps=0 itl4=40
 
 .control
 set noaskquit

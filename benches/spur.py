@@ -79,7 +79,8 @@ coqp oqp 0 26f
 coqn oqn 0 26f
 
 .ic v(ip)=0.86 v(in)=0.84
-.options method=trap klu itl1=500 gminsteps=0 itl4=40
+* KLU fails at the first time step of the extracted core, and the sparse solver does not.
+.options method=trap sparse itl1=500 gminsteps=0 itl4=40
 
 .control
 set filetype=binary
@@ -239,7 +240,7 @@ xfhi hi_p 0 0 vdd vdd nhi sky130_fd_sc_hd__inv_1
 
 * The detector starts idle, and the filter and the pump's dump node at the lock point.
 .ic v(vctrl)={{vlock}} v(xlpf.zero)={{vlock}} v(xpfd.uqb)={{vdd}} v(xpfd.dqb)={{vdd}} v(xcp.dump)={{vlock}}
-.options method=trap klu
+.options method=trap sparse
 
 .control
 set filetype=binary

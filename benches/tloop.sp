@@ -20,11 +20,11 @@ donq all-transistor loop at lock
 .include ../netlists/donq.spice
 
 * PRESET
-* Band 8 holds 32 x 97.5 MHz nearest 0.85 V in the vco bench's settled table. The preset is read
-* from that table at 3.1227 GHz, because the 6 ps step here runs the tank 0.087 % slower than the
-* bench's 3 ps step (doc/notes/tloop-preset.md).
+* Band 6 holds 32 x 97.5 MHz nearest 0.85 V in the vco bench's settled table of the extracted core.
+* The preset is read from that table at 3.1227 GHz, because the 6 ps step here runs the tank
+* 0.087 % slower than the bench's 3 ps step (doc/notes/tloop-preset.md).
 .param fref=97.5e6 tedge=200p
-.param vpreset=1.042
+.param vpreset=0.834
 .param trelease=4n
 .param tref=20n
 
@@ -38,9 +38,9 @@ cpad ref_in 0 1p
 
 * STATIC CONTROLS
 vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 {vdd}
+vb1 b1 0 {vdd}
+vb2 b2 0 {vdd}
+vb3 b3 0 0
 * Pump code 0, the PUMP reset value
 vcpsel0 cpsel0 0 0
 vcpsel1 cpsel1 0 0

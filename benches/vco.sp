@@ -41,7 +41,8 @@ coqn oqn 0 26f
 * A 50 fC kick into ip starts the I tank, and the directivity pulls Q in behind it.
 ikick 0 ip pwl(0 0 20p 0 70p 1m 120p 0)
 
-.options method=trap klu itl1=500 gminsteps=0 itl4=40 noinit
+* KLU fails at the first time step of the extracted core, and the sparse solver does not.
+.options method=trap sparse itl1=500 gminsteps=0 itl4=40 noinit
 
 .control
 set noaskquit

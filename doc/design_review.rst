@@ -293,3 +293,69 @@ failures behind them have notes in doc/notes/.
      - tests/cases/make_cases.py makes the waveforms at test time, tools/bench.py takes only
        whole "name = number" lines, headers removed
      - tests/test_bench.py and the waveform tests; `make bench BLOCK=lpf CORNER=ss`
+
+The drawn core
+--------------
+
+Drawing qvco_core and simulating its extraction found five faults that the schematic hid. Each
+has a note in doc/notes/ and a run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - The wiring and MIM plates of the drawn core (63 to 69 fF a tank node, 15 fF a varactor
+       gate, 8 to 29 fF a bank node) lowered the top of the window by 9.9 to 10.2 % and its
+       bottom by 5 %, against the one to three percent planned. At slow the top band reached
+       2.991 GHz inside the window.
+     - Blocks band_high, win_high and lock at slow
+     - Fixed tank capacitor from 132 to 95 fF, and the three lower bank bits enlarged
+       (qvco_core-extracted-recentre.md). win_high_layout, which budgeted the schematic for
+       the wiring, stays missed at slow.
+     - core bench on the extraction (row core_coverage) and the vco bench at three corners
+   * - 21
+     - At fast the extracted switch nodes weakened the LSB by 22 % against the MSB's 14 %, so
+       the carries into bits 2 and 3 were wider than the varactors' swing and left a 6.8 MHz gap
+       inside the window between bands 7 and 8.
+     - Blocks a lock point near 3.24 GHz at fast
+     - Lower bits 15, 8 and 2 % above binary (attempts 2 and 3 of
+       qvco_core-extracted-recentre.md)
+     - vco bench, win_overlap and band_overlap at three corners
+   * - 22
+     - Magic writes every finger as a device, 84 MOSFETs and 96 varactors, and the vco bench ran
+       seven times slower, over 2 CPU-hours at three corners.
+     - Blocks CI's CPU budget
+     - tools/merge_fingers.py writes the fingers in the schematic's form, and signoff checks the
+       netlist against the schematic and Magic's capacitance (qvco_core-extracted-fingers.md)
+     - tests/test_merge_fingers.py; pex in signoff/qvco_core.toml
+   * - 23
+     - With the extraction KLU stopped at the first time step in every band, and a 0.01 fF shunt
+       on every node, which let it start, stopped the varactors from tuning.
+     - Voids every bench that holds the core
+     - The sparse solver in every deck that holds the core except tloop
+       (qvco_core-extracted-first-step.md)
+     - every bench holding the core in CI
+   * - 24
+     - Magic's full rules mark all 96 varactor gates with licon.16, and a lone varactor from the
+       kit's own generator is marked the same way.
+     - Blocks a clean DRC
+     - None in the design. The item stays open as a tool row; the kit's KLayout deck finds
+       nothing (qvco_core-layout-varactor-drc.md)
+     - drc in signoff/qvco_core.toml
+
+Repairs after the third reading
+-------------------------------
+
+- The model bench ran its decks through a runner of its own, which repeated the first-step
+  retry of donq/command.py, and the cold start and the noise budget had two more. All four
+  now use run_deck in donq/command.py, tested in tests/test_command.py with a stand-in
+  ngspice for the retries. The model and loop benches gave the same figures at tt on the
+  schematic.
+- The retry still steps round the varactor model's fragile start rather than fixing it. That
+  is written in doc/notes/model-varactor-first-step.md and stays open.

@@ -358,9 +358,11 @@ reset has been released. Addresses 9 to 15 read 0.
      - 0
      - read
 
-PUMP_DEFAULT is a localparam in rtl/regs.sv, 8'b00_00_00_00 (150 uA nominal in every band). With
-the retuned oscillator this code keeps the bandwidth inside 1.5 to 4.5 MHz at every acceptable lock
-point of the three corners (runs/loop_table.*.txt, and the model bench's bw_mhz). Manual band skips the search and the vctrl check, and manual trim skips
+PUMP_DEFAULT is a localparam in rtl/regs.sv, 8'b10_10_00_00 (150 uA nominal in bands 0 to 7 and
+250 uA in bands 8 to 15). The drawn core's wiring lowered the local Kvco of the lower bands to
+42 MHz/V at fast, so those bands take the larger current. By the loop equations this table keeps
+the bandwidth inside 1.5 to 4.5 MHz at every acceptable lock point of the three corners, with 16 %
+margin (runs/loop_table.*.txt, from the extracted vco bench); the model bench's bw_mhz judges it. Manual band skips the search and the vctrl check, and manual trim skips
 the duty trim.
 
 Testbench

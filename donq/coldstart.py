@@ -1,14 +1,13 @@
 import json
 import os
 import re
-import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from donq.command import run_deck
 from donq.measure import MeasureError, crossings
 from donq.waveform import WaveformError, read_raw
 
@@ -314,20 +313,8 @@ def _spiceinit(folder, osdi):
 
 
 def _ngspice(folder, deck):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    # ngspice prints a progress line per step on stderr, which the log does not need.
-    log = done.stdout + "\n".join(line for line in done.stderr.splitlines() if "Reference value" not in line)
-    (folder / f"{Path(deck).stem}.log").write_text(log)
-    failed = [line for line in log.splitlines()
-              if re.search(r"^\s*error\b|\berror:|simulation\(s\) aborted|timestep too small|singular matrix|"
-                           r"can't find|could not|no such file", line, re.I)]
-    if done.returncode or failed:
-        reason = failed[0].strip() if failed else f"exit code {done.returncode}"
-        raise ColdStartError(f"{folder / deck}: ngspice failed ({reason}); see {Path(deck).stem}.log")
-    return log, cpu
+    path = Path(folder) / deck
+    return run_deck(folder, path.stem, path.read_text(), error=ColdStartError)
 
 
 SETUP_DECK = """donq cold start setup: vctrl_ref's hold and taps, and the oscillator's phases

@@ -31,23 +31,58 @@ def environment():
 FIRST_STEPS = ("0.03p", "0.1p", "1p")
 OVERFLOW = "out of range for cosh"
 
+# The whole IP's operating point can also overflow it once every stepping method has failed. A
+# last attempt raises the conductance that ngspice puts across every junction to 0.1 nS, far
+# below anything a deck here measures.
+GMIN_RETRY = ".options gmin=1e-10"
+
+# ngspice warns of a singular matrix or a failed stepping method on its way to an operating point
+# and then falls back to the next one, so only an error or an aborted analysis counts.
+FAILURE = re.compile(
+    r"^\s*error|\berror:|simulation\(s\) aborted|timestep too small|no such vector|unknown subckt|"
+    r"could not find|cannot open|not found",
+    re.IGNORECASE)
+
+
+def run_deck(folder, name, deck, gmin_retry=False, outputs=(), error=BenchError):
+    """Run NAME.sp in folder and return its log and CPU seconds, the log kept as NAME.log. Only
+    the varactor overflow is retried; any other ngspice error, or a missing output, raises error."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    steps = FIRST_STEPS if "{first}" in deck else (None,)
+    attempts = [(first, False) for first in steps] + ([(steps[0], True)] if gmin_retry else [])
+    cpu = 0.0
+    for number, (first, gmin) in enumerate(attempts, start=1):
+        text = deck.replace("{first}", first) if first else deck
+        if gmin:
+            title, _, body = text.partition("\n")
+            text = f"{title}\n{GMIN_RETRY}\n{body}"
+        path.write_text(text)
+        for output in outputs:
+            (folder / output).unlink(missing_ok=True)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+        # ngspice prints a progress line a step on stderr, which the log does not need
+        log = done.stdout + "\n".join(line for line in done.stderr.splitlines() if "Reference value" not in line)
+        (folder / f"{name}.log").write_text(log)
+        failed = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+        if done.returncode == 0 and not failed:
+            missing = [output for output in outputs if not (folder / output).is_file()]
+            if missing:
+                raise error(f"{path}: ngspice wrote no {', '.join(missing)}; see {name}.log")
+            return log, cpu
+        if number < len(attempts) and any(OVERFLOW in line for line in failed):
+            continue
+        reason = failed[0] if failed else f"exit code {done.returncode}"
+        raise error(f"{path}: ngspice failed ({reason}); see {name}.log")
+
 
 def simulate(env, name, deck):
     """Run one deck in the run folder and return its log; any ngspice error fails the bench."""
-    path = env["folder"] / f"{name}.sp"
-    steps = FIRST_STEPS if "{first}" in deck else (None,)
-    for attempt, first in enumerate(steps, start=1):
-        path.write_text(deck.replace("{first}", first) if first else deck)
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=env["folder"], capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (env["folder"] / f"{name}.out").write_text(log)
-        bad = [line for line in log.splitlines()
-               if re.match(r"\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line]
-        if done.returncode == 0 and not bad:
-            return log
-        if first and attempt < len(steps) and any(OVERFLOW in line for line in bad):
-            continue
-        raise BenchError(f"{name}.sp failed (exit {done.returncode}): {bad[:3] or log[-300:]}")
+    return run_deck(env["folder"], name, deck)[0]
 
 
 def cpu_seconds():

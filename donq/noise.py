@@ -1,12 +1,11 @@
 import re
-import resource
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from donq import loop as loop_equations
+from donq.command import run_deck
 from donq.measure import MeasureError, crossings
 from donq.waveform import WaveformError, read_raw, read_raw_plots
 
@@ -64,12 +63,6 @@ set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 """
-# ngspice warns of a singular matrix or a failed gmin step on its way to an operating point and
-# then falls back to source stepping, so only a failure of that last fallback counts.
-FAILURE = re.compile(
-    r"^\s*error|simulation\(s\) aborted|timestep too small|no such vector|"
-    r"unknown subckt|could not find|cannot open|not found|source stepping failed|op failed",
-    re.IGNORECASE)
 
 
 class NoiseError(RuntimeError):
@@ -86,24 +79,8 @@ class Runs:
     def run(self, name, deck, stage, outputs):
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck)
-        for output in outputs:
-            (self.folder / output).unlink(missing_ok=True)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        log, seconds = run_deck(self.folder, name, deck, outputs=outputs, error=NoiseError)
         self.cpu[stage] = self.cpu.get(stage, 0.0) + seconds
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        failed = [line for line in log.splitlines() if FAILURE.search(line)]
-        if done.returncode != 0 or failed:
-            reason = failed[0].strip() if failed else f"exit code {done.returncode}"
-            raise NoiseError(f"{path}: ngspice failed ({reason}); see {name}.log")
-        missing = [output for output in outputs if not (self.folder / output).is_file()]
-        if missing:
-            raise NoiseError(f"{path}: ngspice wrote no {', '.join(missing)}; see {name}.log")
         return log
 
 
@@ -275,7 +252,7 @@ def oscillator_frequency(runs, netlists, band, vctrl, target):
         f"xo vctrl b0 b1 b2 b3 {copy_nets('o')} vdd noise_osc",
         ".ic v(o_ip)=0.86 v(o_in)=0.84",
         "* A first step of 0.03 ps keeps the varactor model inside the range of its cosh.",
-        ".options method=trap klu itl1=500 gminsteps=0 itl4=40",
+        ".options method=trap sparse itl1=500 gminsteps=0 itl4=40",
         ".control", "save v(o_ip) v(o_in)",
         f"tran 0.03p {SEARCH_CYCLES * period:.6e} 0 {period / SEARCH_STEPS:.6e}",
         "write search.raw", ".endc", ".end", ""])
@@ -486,7 +463,7 @@ def measure_isf(runs, netlists, point):
     saves += [f"v({node(kicked, kicked, netlists)})" for kicked in KICK_NODES]
     saves += [f"v({node('r', kicked, netlists)})" for kicked in KICK_NODES]
     lines += [".ic " + " ".join(f"v({copy[1:]}_ip)=0.86 v({copy[1:]}_in)=0.84" for copy in copies),
-              ".options method=trap klu itl1=500 gminsteps=0 itl4=40",
+              ".options method=trap sparse itl1=500 gminsteps=0 itl4=40",
               ".control", "save " + " ".join(saves),
               f"tran 0.03p {stop:.9e} 0 {period / KICK_STEPS:.6e}",
               "write kicks.raw", ".endc", ".end", ""]
@@ -749,7 +726,7 @@ def detector_on_time(runs, netlists, point, loop):
              "cwref ref 0 20f", "cwfb fb 0 20f",
              instance("xpfd", "pfd", netlists.cells_text, detector),
              f"vhold vctrl 0 {point.vctrl:.6f}",
-             ".options method=trap klu",
+             ".options method=trap sparse",
              ".control", "save v(up) v(dn) v(vdd)",
              f"tran 1p {1e-9 + PFD_CYCLES * period:.6e} 0 {PFD_STEP:.3e}",
              "write detector.raw", ".endc", ".end", ""]

@@ -32,7 +32,7 @@ module regs (
 
   // Reset enables the part and starts a calibration, so it locks with no bus traffic.
   localparam logic [7:0] CTRL_DEFAULT = 8'b0001_0011;
-  localparam logic [7:0] PUMP_DEFAULT = 8'b00_00_00_00;  // 150 uA in every band
+  localparam logic [7:0] PUMP_DEFAULT = 8'b10_10_00_00;  // 150 uA in bands 0 to 7, 250 uA in bands 8 to 15
 
   localparam logic [3:0] CTRL   = 4'd0;
   localparam logic [3:0] BAND   = 4'd1;

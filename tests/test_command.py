@@ -1,6 +1,8 @@
 import pytest
 
-from donq.command import BenchError, environment, simulate
+import os
+
+from donq.command import GMIN_RETRY, BenchError, environment, run_deck, simulate
 
 
 def test_environment_needs_signoff(monkeypatch):
@@ -23,12 +25,12 @@ def test_simulate_returns_log(tmp_path):
     deck = "divider\nv1 a 0 1.8\nr1 a b 1k\nr2 b 0 2k\n.control\nop\necho b = $&v(b)\n.endc\n.end\n"
     log = simulate({"folder": tmp_path}, "divider", deck)
     assert "b = 1.2" in log
-    assert (tmp_path / "divider.out").is_file()
+    assert (tmp_path / "divider.log").is_file()
 
 
 def test_simulate_fails_on_error(tmp_path):
     deck = "broken\nv1 a 0 1.8\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n"
-    with pytest.raises(BenchError, match="broken.sp failed"):
+    with pytest.raises(BenchError, match="broken.sp: ngspice failed"):
         simulate({"folder": tmp_path}, "broken", deck)
 
 
@@ -40,6 +42,57 @@ def test_simulate_fills_first_step(tmp_path):
 
 def test_simulate_retries_only_overflow(tmp_path):
     deck = "broken\nv1 a 0 1.8\nx1 a 0 nosuchcell\n.control\ntran {first} 1n\n.endc\n.end\n"
-    with pytest.raises(BenchError, match="broken.sp failed"):
+    with pytest.raises(BenchError, match="broken.sp: ngspice failed"):
         simulate({"folder": tmp_path}, "broken", deck)
     assert "tran 0.03p 1n" in (tmp_path / "broken.sp").read_text()
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    """An ngspice on PATH that runs script (sh) on the deck, to reach the retry paths."""
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    tool = bin_folder / "ngspice"
+    tool.write_text("#!/bin/sh\ndeck=$2\n" + script)
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_overflow_walks_the_first_steps_then_gmin(tmp_path, monkeypatch):
+    # overflows until the deck carries the gmin option
+    fake_ngspice(tmp_path, monkeypatch, 'grep -q "gmin=1e-10" "$deck" && { echo "f = 1"; exit 0; }\n'
+                 'echo "Error: -1002.2 out of range for cosh"; exit 1\n')
+    log, _ = run_deck(tmp_path, "osc", "osc\n.control\ntran {first} 1n\n.endc\n.end\n", gmin_retry=True)
+    assert "f = 1" in log
+    text = (tmp_path / "osc.sp").read_text().splitlines()
+    assert text[:2] == ["osc", GMIN_RETRY]
+    assert "tran 0.03p 1n" in text
+
+
+def test_overflow_without_gmin_retry_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'echo "Error: -1002.2 out of range for cosh"; exit 1\n')
+    with pytest.raises(BenchError, match="cosh"):
+        run_deck(tmp_path, "osc", "osc\n.control\ntran {first} 1n\n.endc\n.end\n")
+    assert "tran 1p 1n" in (tmp_path / "osc.sp").read_text()
+
+
+def test_other_error_is_not_retried(tmp_path, monkeypatch):
+    counter = tmp_path / "count"
+    fake_ngspice(tmp_path, monkeypatch, f'echo x >> {counter}\necho "Error: singular matrix"; exit 1\n')
+    with pytest.raises(BenchError, match="singular"):
+        run_deck(tmp_path, "osc", "osc\n.control\ntran {first} 1n\n.endc\n.end\n", gmin_retry=True)
+    assert counter.read_text().count("x") == 1
+
+
+def test_missing_output_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'echo "done"; exit 0\n')
+    with pytest.raises(BenchError, match="wrote no wave.raw"):
+        run_deck(tmp_path, "osc", "osc\n.end\n", outputs=["wave.raw"])
+
+
+def test_caller_error_class(tmp_path, monkeypatch):
+    class OwnError(Exception):
+        pass
+
+    fake_ngspice(tmp_path, monkeypatch, 'echo "Error: no such vector v(x)"; exit 0\n')
+    with pytest.raises(OwnError, match="no such vector"):
+        run_deck(tmp_path, "osc", "osc\n.end\n", error=OwnError)

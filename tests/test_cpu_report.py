@@ -55,3 +55,26 @@ def test_fault_run_without_a_time_is_reported(tmp_path):
     _, total, unknown = cpu_report.report(tmp_path)
     assert total == 30
     assert unknown == ["fault band_sign", "fault directivity/iq/tt"]
+
+
+def test_layout_fault_that_ran_no_spec_counts_nothing(tmp_path):
+    _run(tmp_path / "spec" / "core", "tt", run="Total elapsed time (seconds) = 12 \n")
+    run = tmp_path / "faults" / "gate_contact" / "run"
+    run.mkdir(parents=True)
+    (run / "report.json").write_text('{"verdict": "FAIL", "not_run": ["drc", "spec"]}')
+    table, total, unknown = cpu_report.report(tmp_path)
+    assert total == 12
+    assert unknown == []
+    assert "simulated nothing" in table
+
+
+def test_fault_whose_report_ran_spec_but_left_no_folder_fails(tmp_path):
+    _run(tmp_path / "spec" / "core", "tt", run="Total elapsed time (seconds) = 12 \n")
+    run = tmp_path / "faults" / "gate_contact" / "run"
+    run.mkdir(parents=True)
+    (run / "report.json").write_text('{"verdict": "FAIL", "not_run": ["drc"]}')
+    _, _, unknown = cpu_report.report(tmp_path)
+    assert unknown == ["fault gate_contact"]
+    (run / "report.json").write_text("garbled")
+    _, _, unknown = cpu_report.report(tmp_path)
+    assert unknown == ["fault gate_contact"]

@@ -15,9 +15,38 @@ SWAP_PREFIX = "swap_"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][-+0-9.eE]*|nan|inf)\s*$")
 
 
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\s\"]+)", re.IGNORECASE | re.MULTILINE)
+
+
+def instances(deck, seen=None):
+    """Subcircuit names instantiated by a deck and the files it includes."""
+    seen = set() if seen is None else seen
+    deck = deck.resolve()
+    if deck in seen:
+        return set()
+    seen.add(deck)
+    text = deck.read_text()
+    names = {line.split()[-1] for line in text.split("\n") if line[:1].lower() == "x" and "=" not in line.split()[-1]}
+    for name in INCLUDE.findall(text):
+        names |= instances(deck.parent / name, seen)
+    return names
+
+
+def holds(config, bench, cell):
+    for entry in config.get("bench", []):
+        if entry["name"] == bench:
+            if "cell" in entry:
+                cells = entry["cell"]
+                return cell in ([cells] if isinstance(cells, str) else cells)
+            if "deck" in entry:
+                return cell in instances(Path(entry["deck"]))
+            return False
+    sys.exit(f"no bench {bench} in the configuration")
+
+
 def source_of(config, bench):
     drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
-    transistors = "extracted" if drawn else "schematic"
+    transistors = "extracted" if any(holds(config, bench, cell) for cell in drawn) else "schematic"
     if bench in MODEL_BENCHES:
         return "model"
     if bench.startswith(SWAP_PREFIX) or bench in MIXED_BENCHES:

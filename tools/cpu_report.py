@@ -1,3 +1,4 @@
+import json
 import re
 import sys
 from pathlib import Path
@@ -37,6 +38,15 @@ def bench_table(spec):
     return rows
 
 
+def simulated_nothing(run):
+    """True when a fault's own report says that it ran no spec check, as for a layout fault."""
+    try:
+        report = json.loads((run / "report.json").read_text())
+    except (OSError, ValueError):
+        return False
+    return isinstance(report, dict) and "spec" in report.get("not_run", [])
+
+
 def report(folder):
     folder = Path(folder)
     spec = folder / "spec"
@@ -54,6 +64,9 @@ def report(folder):
     for fault in sorted(path for path in faults.iterdir() if path.is_dir()) if faults.is_dir() else []:
         fault_spec = fault / "run" / "spec"
         if not fault_spec.is_dir():
+            if simulated_nothing(fault / "run"):
+                lines.append(f"| fault {fault.name} | | 0.0 (its run left out spec, so it simulated nothing) |")
+                continue
             unknown.append(f"fault {fault.name}")
             lines.append(f"| fault {fault.name} | | no run folder |")
             continue

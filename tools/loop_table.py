@@ -93,7 +93,7 @@ def search_tables(corners):
 
 def corner_lines(record, cells, verdict):
     lines = [
-        f"# written by tools/loop_table.py from {record} (loop equations, Kvco from the schematic)",
+        f"# written by tools/loop_table.py from {record} (loop equations, Kvco from that record)",
         f"# R {FILTER['r'] / 1e3:g} kohm, C1 {FILTER['c1'] * 1e12:g} pF, C2 {FILTER['c2'] * 1e12:g} pF, N {FILTER['n']}, "
         f"pump {'/'.join(str(i) for i in PUMP_UA)} uA nominal times a charge slope of {CHARGE_SLOPE}",
         f"# lock points: vctrl {WINDOW_V[0]} to {WINDOW_V[1]} V and {LOCK_GHZ[0]} to {LOCK_GHZ[1]} GHz; "

@@ -1,0 +1,3 @@
+.subckt osc a b c
+xcore a b c qvco_core
+.ends osc

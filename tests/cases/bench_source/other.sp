@@ -1,0 +1,3 @@
+test deck without the core
+xpump a b c cp
+.end

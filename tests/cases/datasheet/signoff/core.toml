@@ -1,0 +1,2 @@
+include = "signoff/core.limits.toml"
+name = "qvco_core"

@@ -62,11 +62,14 @@ The first two plots are drawn by tools/plots.py (`make plots`), the third by too
 
 ## Using it
 
-The project needs ngspice 45, OpenVAF, Verilator 5, Icarus Verilog, a C++ compiler, Python 3.11 or newer with venv, GNU make and GNU time, and the sign-off command `signoff`, which judges every figure against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+The project needs ngspice 45, OpenVAF, Verilator 5, Icarus Verilog, Magic 8.3 with the kit's sky130A technology, KLayout's Python module for the layout plot, a C++ compiler, Python 3.11 or newer with venv, GNU make and GNU time, and the sign-off command `signoff`, which judges every figure against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make check` | builds the model and the logic's co-simulation library, runs the Python tests, prints signoff/pending and runs `signoff run signoff/donq.toml` |
+| `make check` | builds the model, the logic's co-simulation library and the layout, runs the Python tests, prints signoff/pending and runs `signoff run` on signoff/donq.toml and signoff/qvco_core.toml |
+| `make layout` | draws qvco_core with layout/qvco_core.tcl in Magic, extracts it (capacitance only) and merges its fingers into build/layout/qvco_core.sim.spice, the netlist every bench holding the core simulates |
+| `make layout-png` | doc/layout.png from the GDS, with KLayout |
+| `make datasheet` | doc/datasheet.md from the last sign-off runs of signoff/donq.toml and signoff/qvco_core.toml, recorded in runs/signoff.ci.txt |
 | `make bench BLOCK=vco CORNER=ss` | one bench at one corner; each figure is tagged schematic, extracted or model and recorded in runs/ |
 | `make model CORNER=ff` | the model bench at one corner: fit, bandwidth and peaking at every lock point, cold starts, jitter at tt |
 | `make loop` | the all-transistor loop at typical, with its lock figures |
@@ -97,8 +100,9 @@ signoff/pending lists every open item with its reason, and doc/design_review.rst
 | benches/ | plain ngspice decks, one per block, the sign-off benches, and the command benches (model.py, duty.py, spur.py, logic/) |
 | model/ | the phase-domain Verilog-A oscillator, the behavioural detector and pump, and the logic's co-simulation wrapper (model/cosim/) |
 | donq/ | Python: waveform reading, measurement, the loop equations, the fit, the cold start and the noise budget |
-| tools/ | bench runner, plots, noise budget, loop table, device count and CPU report |
+| layout/ | the Magic script that draws and extracts qvco_core |
+| tools/ | bench runner, plots, noise budget, loop table, device count, CPU report, finger merge, layout plot and balance, datasheet |
 | tests/ | pytest tests; tests/cases/ holds the inputs the project wrote, tests/faults/ the planted bugs |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (donq and the drawn core qvco_core), the locked limits, the core's own limits and the pending list |
 | runs/ | the record of each run: command, time and figures |
 | doc/ | the design review table, the logic, the design notes and the plots |

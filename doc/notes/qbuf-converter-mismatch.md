@@ -15,7 +15,7 @@
   - With iq_flop replaced by an iq_dummy on clk0, they add -0.09 to +0.04°. The iq_flop data inputs on clk90 and clk270 therefore delay those phases by about 0.5 ps at slow, against the 0.3 ps that loads-phase.md estimates.
 
   The converter's delay at slow is 181 ps (runs/cml2cmos.slow.txt), and a sigma of about 1.6 ps a converter (0.9 % of its delay) gives the 2.4 to 2.8° seen on a pair. The mean of the clk0-clk90 pair over the eight seeds (+2.2° at slow) is not a systematic offset, since the runs without mismatch show none. Its four cases share one seed's mismatch, so the eight seeds are eight samples, not 32.
-- Fix: open. Candidate B below met quad_err in scratch runs (3.35, 4.17 and 2.56 degrees at tt, slow and fast, and with its keeper at the first size 3.30 at tt and 3.80 at slow) and duty_trimmed once the duty bench's first run settled 48 cycles in place of 24. In the netlist it stopped the operating point of several whole-IP decks at fast (cml2cmos-widened-operating-point.md), so the first converter stays, and quad_err stays missed at slow with 5.22 degrees.
+- Fix: open. Candidate B below met quad_err in scratch runs (3.35, 4.17 and 2.56 degrees at tt, slow and fast, and with its keeper at the first size 3.30 at tt and 3.80 at slow) and duty_trimmed once the duty bench's first run settled 48 cycles in place of 24. In the netlist it stopped the operating point of several whole-IP decks at fast (cml2cmos-widened-operating-point.md), so the first converter stays, and quad_err stays missed at slow with 5.22 degrees. Attempt D, which removes the converter's latch at DC, did not bring the whole IP's operating point back and made the slow error worse (cml2cmos-dc-latch.md, cml2cmos-ac-keeper.md).
 - Note for the stage figures: the tank and buffer figures use zero crossings of differential voltages, the converter figures pulse centres at vdd/2. A stage figure is the difference between the two, so it includes the loads' skew, such as that of the iq_flop inputs on clk90 and clk270.
 
 ## Where the delay mismatch comes from
@@ -47,6 +47,7 @@ All runs are schematic, seeds 1 to 8, scratch copies of cml2cmos.spice in the qb
 | B: A with xrf at 3.2 kohm and xrfeed at 68 kohm | 4.17° (seed 4) | quad_err 3.35° at tt and 2.56° at fast, step 0.199 % at tt, 0.335 % at slow and 0.138 % at fast, duty_trimmed met at tt (49.64 to 50.61 %) and fast (49.70 to 50.67 %) and missed at slow (51.52 %, seed 7, clk90) |
 | C: B with the gate bias resistors at 2.8 kohm | not run | duty_trimmed missed at slow (48.97 %, seed 7, clk270) |
 | B with the replica PMOS at 5.8 um, to bring code 32 back to 50 % | not run | code 32 moved only from 52.5 to 52.1 % at tt, dropped |
+| D: B with the first keeper, and the keeper half that drives pa AC-coupled from pb and self-biased from pa | 6.61° (seed 7), seed 5 did not run | the whole IP's operating point at fast still stalled, dropped (below) |
 
 Widening at the same length keeps the edges fast, unlike the first two attempts. At L = 0.15 um the NMOS geometry factor also falls with width, so doubling the width cuts the NMOS sigma from 9.8 to 6.1 mV. The first driver is left alone because it loads pb. In B the converters add 2.22° and 1.82° one sigma at slow on the two pairs, against 2.76° and 2.40° now. B loads each buffer output more: the cml_buf bench reads 0.63 V peak to peak at slow (0.73 V now), 0.72 V at tt (0.81 V) and 0.81 V at fast (0.88 V). A converter takes 1.84 mW at tt (1.53 mW now), which puts the six at 11.0 mW against the 12 mW kept for converters and drivers.
 
@@ -79,3 +80,25 @@ Every MOSFET length is 0.15 um, and the junction areas follow the finger count a
 The duty bench decides the trim MSB on the duty read after its first 24 cycles from the operating point. At slow the Q phases have not settled by then. Comparing the first reading with the final one of phases that end at code 30 to 34, after allowing for the step, clk90 reads about 1.5 % low and clk270 about 1.5 % high with B. The present converter shows 0.8 to 0.9 % on clk270 (runs/duty.slow.txt). Where clk90 sits near 50 %, the MSB decision is then wrong and the phase ends 1.5 % high. A scratch copy of the duty bench with 48 cycles in place of 24 meets duty_trimmed at slow with B, 49.37 to 50.37 % over the 32 phases, at 46.5 s of CPU a seed. The duty bench now starts with 48 cycles (benches/duty.sp).
 
 Balancing the iq_flop data inputs was not tried. The converter side can only change cml2cmos and iq_dummy, and iq_dummy sits on clk90, clk180 and clk270 alike. An inverter added to it would load clk90 and clk270 a second time, and a lighter dummy would break the iq_dummy_charge row (0.95 to 1.05 of the flop's clock-pin charge). A matching input inverter on clk0 and clk180 in the top level and in every phase load set would remove the 0.5 ps.
+
+## Attempt D: no latch at DC
+
+The widened decks fail because every converter is a latch at the operating point (cml2cmos-dc-latch.md). In D the keeper half xkbp, xkbn takes its gate kb through 20 fF of MIM from pb and is biased from pa through 51 kohm. At DC that half is an inverter with its input on its output, so the pair cannot latch, and at 3.2 GHz kb follows pb. Every other device is as in B with the first keeper. The runs were scratch runs at the corner named, schematic, on build/work/quadslow copies of the cell:
+
+| Run | Result |
+|---|---|
+| iq deck, operating point only, fast, bands 0 and 15 | converged directly in 234 iterations, every converter at its single mid-level point (clk0 1.40 V) |
+| whole IP (whole_ip of the model bench, code 32), operating point only, fast, bands 0 and 15 | source stepping failed, the transient operating point did not finish within 300 s |
+| qbuf, slow, seeds 1 to 8 (ngspice elapsed 358 s over the eight) | worst per seed 3.57, 1.19, 1.21, 2.17, none, 2.22, 6.61 and 1.82°; seed 5 failed source stepping and its transient operating point overflowed the varactor model |
+| cml2cmos bench, tt, slow, fast (85 to 92 s each) | table below |
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Duty at code 0, 32 and 63 | 45.12, 50.65, 55.88 % | 38.79, 49.31, 57.87 % | 46.89, 50.71, 54.39 % |
+| Step, code 31 to 32 and 32 to 33 | 0.170, 0.173 % | 0.287, 0.286 % | 0.120, 0.119 % |
+| Pulse-centre shift, code 0 to 63 and 16 to 48 | 1.22, 0.63 ps | 3.86, 1.75 ps | 0.31, 0.16 ps |
+| Delay, rise and fall | 133.4, 135.3 ps | 164.6, 162.1 ps | 105.3, 107.5 ps |
+| Power | 1.74 mW | 1.55 mW | 2.01 mW |
+
+The trim step and the code 32 duty came out better than B's, but seed 7 at slow put all four of its cases over 5° (5.56 to 6.61°, clk0 to clk90), and neither the whole IP's operating point at fast nor one qbuf seed at slow was solved. The duty, model and loop benches were not run with D. quad_err stays missed at slow with the present converter's 5.22°.
+

@@ -40,3 +40,7 @@ as code 2 did: the first held cycle comes at the 26th edge (256 ns) and the 1.0 
 (runs/tloop.tt.md, run 8). The linear model overstates the slow term here, and the loop bench's
 settling run, with the fitted oscillator, holds 104 of its 160 cycles at tt
 (doc/notes/loopbench-settle-tail.md).
+
+## Extracted core
+
+With the drawn core's extraction in every bench, the tt table moved (runs/vco.tt.txt, extracted). The same reading now gives band 6, which reaches 3.1227 GHz at 0.834 V and tunes at 77 MHz/V there (quadratic through its 0.55, 0.7 and 0.85 V points), so tloop starts in band 6 at 0.834 V. The scratch check of the preset with the divider held in reset was not repeated on the extraction; CI's tloop run shows where the loop settles.
