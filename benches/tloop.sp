@@ -20,11 +20,11 @@ donq all-transistor loop at lock
 .include ../netlists/donq.spice
 
 * PRESET
-* Band 6 holds 32 x 97.5 MHz nearest 0.85 V in the vco bench's settled table of the extracted core.
-* The preset is read from that table at 3.1227 GHz, because the 6 ps step here runs the tank
-* 0.087 % slower than the bench's 3 ps step (doc/notes/tloop-preset.md).
-.param fref=97.5e6 tedge=200p
-.param vpreset=0.834
+* Band 8 holds 32 x 96 MHz nearest 0.85 V in the vco bench's settled table of the extracted core.
+* The preset is read from that table at 3.0746 GHz, because the 6 ps step here runs the tank
+* 0.084 % slower than the bench's 3 ps step (doc/notes/tloop-preset.md).
+.param fref=96e6 tedge=200p
+.param vpreset=0.917
 .param trelease=4n
 .param tref=20n
 
@@ -38,12 +38,12 @@ cpad ref_in 0 1p
 
 * STATIC CONTROLS
 vb0 b0 0 0
-vb1 b1 0 {vdd}
-vb2 b2 0 {vdd}
-vb3 b3 0 0
-* Pump code 0, the PUMP reset value
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 {vdd}
+* Pump code 2, the PUMP reset value of band 8
 vcpsel0 cpsel0 0 0
-vcpsel1 cpsel1 0 0
+vcpsel1 cpsel1 0 {vdd}
 ven en 0 {vdd}
 vhold hold 0 0
 vholdb holdb 0 {vdd}
@@ -111,7 +111,7 @@ tran 0.1p 1.0u 0 6p
 let refp = v(xip.refp)
 let fbp = v(fb_clk)
 write tloop.raw refp fbp vctrl
-meas tran supply avg i(vdd) from=0.9487u to=1.0u
+meas tran supply avg i(vdd) from=0.9479u to=1.0u
 let power_mw = -supply * v(vdd)[0] * 1e3
 let half = v(vdd)[0] / 2
 echo "first_fb_ns = $first_fb_ns"

@@ -43,4 +43,4 @@ settling run, with the fitted oscillator, holds 104 of its 160 cycles at tt
 
 ## Extracted core
 
-With the drawn core's extraction in every bench, the tt table moved (runs/vco.tt.txt, extracted). The same reading now gives band 6, which reaches 3.1227 GHz at 0.834 V and tunes at 77 MHz/V there (quadratic through its 0.55, 0.7 and 0.85 V points), so tloop starts in band 6 at 0.834 V. The scratch check of the preset with the divider held in reset was not repeated on the extraction; CI's tloop run shows where the loop settles.
+With the drawn core's extraction in every bench, the tt table moved (runs/vco.tt.txt, extracted). At 97.5 MHz the same reading gives band 6 at 0.834 V. In that band the whole IP's operating point failed source stepping and fell back to ngspice's transient operating point, which took minutes, and CI's tloop ran past 40 CPU-minutes (doc/notes/tloop-band-six-operating-point.md). Band 8, the band of the schematic's preset, finds its operating point by source stepping. The reference is therefore 96.0 MHz, inside 95.3 to 100 MHz, where band 8 is the band nearest 0.85 V: it reaches 3.0746 GHz (3.072 GHz with the step correction of 0.084 %) at 0.917 V, tuning at 63 MHz/V (quadratic through its 0.7, 0.85 and 1.0 V points). Band 8 takes pump code 2 from PUMP_DEFAULT, and tloop's cpsel follows it. The scratch check of the preset with the divider held in reset was not repeated on the extraction.
