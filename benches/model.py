@@ -26,7 +26,7 @@ STEP = 6e-12                   # 50 steps a cycle, as the transistor loop runs
 # The decks use the sparse solver, because KLU fails at the first time step of the extracted core.
 STAIR = (0.4, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.3)
 FIRST_DWELL, DWELL, TAIL = 12e-9, 8e-9, 3e-9
-FREF_LOOP = 97.5e6             # the loop bench's lock point, as tloop
+FREF_LOOP = 97.5e6             # the loop bench's lock point
 FREF_NOISE = 100e6
 TEDGE = 200e-12
 PHASE_STEP = 100e-12

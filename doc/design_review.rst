@@ -297,7 +297,7 @@ failures behind them have notes in doc/notes/.
 The drawn core
 --------------
 
-Drawing qvco_core and simulating its extraction found five faults that the schematic hid. Each
+Drawing qvco_core and simulating its extraction found seven faults that the schematic hid. Each
 has a note in doc/notes/ and a run that covers it.
 
 .. list-table::
@@ -348,6 +348,22 @@ has a note in doc/notes/ and a run that covers it.
      - None in the design. The item stays open as a tool row; the kit's KLayout deck finds
        nothing (qvco_core-layout-varactor-drc.md)
      - drc in signoff/qvco_core.toml
+
+   * - 25
+     - On the extracted core the 97.5 MHz preset moved to band 6, where the whole IP's operating
+       point failed source stepping and fell back to the transient operating point. tloop ran
+       past its 45-minute guard in CI (commit 508e147).
+     - Blocks lock_tt
+     - tloop runs at 96.0 MHz in band 8, whose operating point source stepping finds
+       (tloop-band-six-operating-point.md); the cause in band 6 is not found
+     - lock_tt in CI
+   * - 26
+     - The kit's generic res_high_po model is noiseless, and the fixed-width model that the
+       extraction uses is not. The VCO share of the jitter estimate rose from 0.200 to 0.876 ps
+       at tt with the extraction, most likely from the core's bias resistors.
+     - Understates every noise figure on the schematic
+     - None yet: listed as res_noise_model. The jitter row holds at 0.909 ps.
+     - model bench at tt (jitter)
 
 Repairs after the third reading
 -------------------------------

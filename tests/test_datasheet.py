@@ -174,3 +174,21 @@ def test_garbled_table_fails(case, capsys):
     table = case / "last" / "donq" / "spec" / "table.md"
     table.write_text(table.read_text().replace("| Row | Limit |", "| Row | Bound |"))
     assert "not a sign-off spec table" in fails(case, capsys)
+
+
+def test_row_whose_bench_holds_the_drawn_cell_is_marked_extracted(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "vco.sp").write_text("vco deck\nxcore a b c qvco_core\n.end\n")
+    (tmp_path / "benches" / "cp.sp").write_text("cp deck\nxpump a b c cp\n.end\n")
+    (tmp_path / "signoff" / "x.limits.toml").write_text(
+        '[[corner]]\nname = "tt"\n\n[[spec]]\nname = "win"\nfigure = "vco.f"\nmin = 1\n\n'
+        '[[spec]]\nname = "match"\nfigure = "cp.m"\nmax = 3\n')
+    (tmp_path / "signoff" / "x.toml").write_text(
+        'include = "signoff/x.limits.toml"\n\n[[cell]]\nname = "qvco_core"\nlayout = "core.gds"\n\n'
+        '[[bench]]\nname = "vco"\ndeck = "benches/vco.sp"\n\n[[bench]]\nname = "cp"\ndeck = "benches/cp.sp"\n')
+    _, _, rows = datasheet.read_config(tmp_path, "signoff/x.toml")
+    by_name = {row["name"]: row for row in rows}
+    values = [{"netlist": "schematic"}]
+    assert datasheet.source(by_name["win"], values) == "extracted qvco_core, other blocks schematic"
+    assert datasheet.source(by_name["match"], values) == "schematic"

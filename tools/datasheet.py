@@ -8,6 +8,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench as bench_tool  # noqa: E402
+
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
@@ -90,6 +93,14 @@ def read_config(root, path):
     rows += [dict(spec, locked=False) for spec in config.get("spec", [])]
     if not corners or not rows:
         raise DatasheetError(f"{path}: no corners or no spec rows")
+
+    # signoff names a mixed deck's netlist "schematic", so a row whose bench holds a drawn cell is marked here
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    benches = [dict(entry, deck=str(root / entry["deck"])) if "deck" in entry else entry for entry in config.get("bench", [])]
+    for row in rows:
+        bench = row.get("figure", "").split(".")[0]
+        if drawn and any(entry["name"] == bench for entry in benches):
+            row["drawn"] = [cell for cell in drawn if bench_tool.holds({"bench": benches}, bench, cell)]
     return config.get("name", path.stem), corners, rows
 
 
@@ -308,8 +319,11 @@ def worst(row, values):
 def source(row, values):
     kinds = []
     for entry in values:
-        if entry["netlist"] not in kinds:
-            kinds.append(entry["netlist"])
+        kind = entry["netlist"]
+        if kind == "schematic" and row.get("drawn"):
+            kind = f"extracted {', '.join(row['drawn'])}, other blocks schematic"
+        if kind not in kinds:
+            kinds.append(kind)
     netlist = " and ".join(kinds)
     return SOURCE_PHRASES.get(row["name"], "{}").format(netlist)
 

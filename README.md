@@ -16,47 +16,51 @@ donq is a 3.2 GHz four-phase clock PLL for the quarter-rate transmitter of a 12.
 
 ## Results
 
-Every figure below is from a run recorded in runs/. "Schematic" means the hand-written netlists with estimated wire loads and no layout. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. Nothing has been extracted yet. The sign-off run of CI on a clean clone is recorded in runs/signoff.ci.txt (worst value of every row, SIGNOFF OPEN) and runs/cpu.ci.txt (140.2 CPU-minutes of simulation, 38.2 minutes of wall time on 8 cores); its worst values agree with the table below.
+Every figure below is from a run recorded in runs/. "Extracted" means that the bench held the drawn oscillator core as extracted by Magic (capacitance only, layout/qvco_core.tcl), with the other blocks as hand-written netlists with estimated wire loads. "Schematic" means hand-written netlists only. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. The sign-off runs of CI on a clean clone of commit f26486b are recorded in runs/signoff.ci.txt (every item of both configurations) and runs/cpu.ci.txt (194.8 CPU-minutes of simulation, 56 min 47 s on 8 cores). That run exited 1: every row failed only under its pending row, but the directivity fault could not run against the drawn core (doc/notes/fault-directivity-extraction.md). The column "before extraction" gives the same figure on the schematic core, from the CI run of commit 7044ad1 (runs/signoff.schematic.csv).
 
-| Figure (row) | tt | slow | fast | Limit | Run | Source |
-|---|---|---|---|---|---|---|
-| f_low_ghz (band_low) | 2.862 | 2.728 | 3.018 | at most 3.0496 | runs/vco.*.txt | schematic |
-| f_high_ghz (band_high) | 3.485 | 3.340 | 3.628 | at least 3.20 | runs/vco.*.txt | schematic |
-| overlap_min_frac (band_overlap) | 0.472 | 0.457 | 0.435 | at least 0.25 | runs/vco.*.txt | schematic |
-| f_low_win_ghz, inside 0.55 to 1.15 V (win_low) | 2.871 | 2.739 | 3.028 | at most 3.0496 | runs/vco.*.txt | schematic |
-| f_high_win_ghz, inside 0.55 to 1.15 V (win_high, win_high_layout) | 3.468 | 3.331 | 3.615 | at least 3.20, and 3.30 at slow | runs/vco.*.txt | schematic |
-| win_overlap_min_frac (win_overlap) | 0.207 | 0.230 | 0.162 | at least 0.15 | runs/vco.*.txt | schematic |
-| rising_bands (rising_bands) | 16 | 16 | 16 | 16 | runs/vco.*.txt | schematic |
-| settle_rem_mhz (vco_settled) | 0.354 | 0.514 | 0.182 | at most 1 | runs/vco.*.txt | schematic |
-| local Kvco at the acceptable lock points, MHz/V | 65.0 to 96.9 | 85.0 to 111.5 | 60.5 to 93.5 | | runs/model.*.txt | schematic |
-| bw_mhz at every lock-point extreme (loop_bw) | 2.055 to 3.124 | 2.783 to 3.570 | 1.850 to 2.877 | 1.5 to 4.5 | runs/model.*.txt | model |
-| peaking_db, worst (loop_peaking) | 0.939 | 0.685 | 1.342 | under 2 | runs/model.*.txt | model |
-| lock_time_us, worst of 95.3 MHz, 100 MHz and a band boundary (lock_time) | 22.778 | 22.778 | 22.283 | at most 40 | runs/model.*.txt | model |
-| lock_bit_early (lock_bit_first) | 0 | 0 | 0 | 0 | runs/model.*.txt | model |
-| jitter_ps, 10 kHz to 40 MHz (jitter) | 0.323 | | | at most 1.5 (stretch 1.2) | runs/model.tt.txt | estimate from the schematic |
-| settle_hold_cycles (lock_settle) | 104 | 134 | 70 | at least 30 | runs/loop.*.txt | model and schematic |
-| tr_count_err (lock_tr_count) | 0 | 0 | 0 | 0 | runs/loop.*.txt | schematic |
-| tr_phase_shrink_pct (lock_tr_sign) | 53.36 | 66.57 | 47.69 | at least 5 | runs/loop.*.txt | schematic |
-| step_agree_err_pct (model_agree) | 2.57 | 3.33 | 0.39 | at most 20 | runs/loop.*.txt | model against schematic |
-| power_mw, whole deck with the phase loads (power) | 25.82 | 20.63 | 32.46 | at most 50 | runs/loop.*.txt | schematic |
-| hold_cycles, all-transistor loop at pump code 0 (lock_tt) | 72 | | | at least 30 | runs/tloop.tt.md | schematic |
-| quad_err_deg, eight seeds (quad_err) | 4.35 | 5.22, missed | 3.37 | at most 5 (stretch 3) | runs/qbuf.*.txt | schematic |
-| duty_trim_pct, eight seeds, four phases (duty_trimmed) | 49.64 to 50.64 | 49.35 to 50.47 | 49.71 to 50.62 | 49 to 51 | runs/duty.*.txt | schematic |
-| duty_raw_pct (duty_untrimmed, printed) | 47.41 to 52.24 | 40.80 to 51.31 | 48.58 to 51.49 | | runs/duty.*.txt | schematic |
-| wrong_order_starts (iq_order) | 0 | 0 | 0 | 0 | runs/iq.*.txt | schematic |
-| ref_spur_dbc (spur) | -89.4 | -87.7 | -90.3 | at most -42 | runs/spur.*.txt | schematic |
-| static phase offset | 2.4 ps | 2.7 ps | 4.6 ps | 12 ps budget | runs/spur.*.txt | schematic |
-| logic testbench failures, unknown outputs after reset (logic_bench, logic_reset) | 0, 0 | | | 0, 0 | runs/logic.tt.md | model |
-| pump up/down mismatch, worst code and output level (cp_match) | 1.01 % | 1.24 % | 1.30 % | at most 3 % | runs/cp.*.txt | schematic |
-| duty comparator offset, mean plus and minus 3 sigma of eight seeds (duty_comparator_offset) | -4.93 to 4.66 mV | | | within 6.3 mV | runs/strongarm.tt.txt | schematic |
+| Figure (row) | tt | slow | fast | Before extraction, tt / slow / fast | Limit | Run | Source |
+|---|---|---|---|---|---|---|---|
+| f_low_ghz (band_low) | 2.854 | 2.718 | 3.020 | 2.862 / 2.728 / 3.018 | at most 3.0496 | runs/vco.*.txt | extracted |
+| f_high_ghz (band_high) | 3.376 | 3.226 | 3.524 | 3.485 / 3.340 / 3.628 | at least 3.20 | runs/vco.*.txt | extracted |
+| overlap_min_frac (band_overlap) | 0.474 | 0.414 | 0.388 | 0.472 / 0.457 / 0.435 | at least 0.25 | runs/vco.*.txt | extracted |
+| f_low_win_ghz, inside 0.55 to 1.15 V (win_low) | 2.861 | 2.727 | 3.028 | 2.871 / 2.739 / 3.028 | at most 3.0496 | runs/vco.*.txt | extracted |
+| f_high_win_ghz, inside 0.55 to 1.15 V (win_high, win_high_layout) | 3.362 | 3.219, win_high_layout missed | 3.515 | 3.468 / 3.331 / 3.615 | at least 3.20, and 3.30 at slow | runs/vco.*.txt | extracted |
+| win_overlap_min_frac (win_overlap) | 0.218 | 0.172 | 0.098, missed | 0.207 / 0.230 / 0.162 | at least 0.15 | runs/vco.*.txt | extracted |
+| rising_bands (rising_bands) | 16 | 16 | 16 | 16 / 16 / 16 | 16 | runs/vco.*.txt | extracted |
+| settle_rem_mhz (vco_settled) | 0.547 | 0.611 | 0.703 | 0.354 / 0.514 / 0.182 | at most 1 | runs/vco.*.txt | extracted |
+| coverage_margin_mhz, the core alone (core_coverage, signoff/qvco_core.toml) | 162.0 | 18.6 | 21.9 | 178.7 / 131.0 / 21.4 | at least 0 | runs/core.*.txt | extracted |
+| local Kvco over all bands and the window, MHz/V | 52.6 to 97.1 | 48.5 to 97.0 | 41.7 to 90.7 | 61.5 to 112.7 / 62.9 to 119.7 / 60.7 to 122.3 | | runs/vco.*.txt | extracted |
+| bw_mhz at every lock-point extreme (loop_bw) | 2.093 to 3.985 | 2.284 to 3.143 | 2.196 to 3.615 | 2.055 to 3.124 / 2.783 to 3.570 / 1.850 to 2.877 | 1.5 to 4.5 | runs/signoff.ci.txt | model fitted to the extracted core |
+| peaking_db, worst (loop_peaking) | 0.995 | 0.731 | 1.281 | 0.939 / 0.685 / 1.342 | under 2 | runs/signoff.ci.txt | model |
+| lock_time_us, worst of 95.3 MHz, 100 MHz and a band boundary (lock_time) | 22.778 | 22.778 | 22.191 | 22.778 / 22.778 / 22.283 | at most 40 | runs/signoff.ci.txt | model |
+| lock_bit_early (lock_bit_first) | 0 | 0 | 0 | 0 / 0 / 0 | 0 | runs/signoff.ci.txt | model |
+| jitter_ps, 10 kHz to 40 MHz (jitter) | 0.909 | | | 0.323 | at most 1.5 (stretch 1.2) | runs/signoff.ci.txt | estimate from the extracted core |
+| settle_hold_cycles (lock_settle) | 104 | 132 | 116 | 104 / 134 / 70 | at least 30 | runs/signoff.ci.txt | model and extracted |
+| tr_count_err (lock_tr_count) | 0 | 0 | 0 | 0 / 0 / 0 | 0 | runs/signoff.ci.txt | extracted |
+| tr_phase_shrink_pct (lock_tr_sign) | 47.54 | 59.46 | 69.93 | 53.36 / 66.57 / 47.69 | at least 5 | runs/signoff.ci.txt | extracted |
+| step_agree_err_pct (model_agree) | 4.38 | 0.52 | 3.84 | 2.57 / 3.33 / 0.39 | at most 20 | runs/signoff.ci.txt | model against extracted |
+| power_mw, whole deck with the phase loads (power) | 25.83 | 20.63 | 32.81 | 25.82 / 20.63 / 32.46 | at most 50 | runs/signoff.ci.txt | extracted |
+| hold_cycles, all-transistor loop at 96 MHz in band 8 (lock_tt) | 58 | | | 72 (97.5 MHz, band 8) | at least 30 | runs/signoff.ci.txt | extracted |
+| quad_err_deg, eight seeds (quad_err) | 4.72 | 6.04, missed | 3.13 | 4.35 / 5.22 / 3.37 | at most 5 (stretch 3) | runs/signoff.ci.txt | extracted |
+| duty_trim_pct, eight seeds, four phases (duty_trimmed) | 49.53 to 50.52 | 49.35 to 50.46 | 49.67 to 50.70 | 49.64 to 50.64 / 49.35 to 50.47 / 49.71 to 50.62 | 49 to 51 | runs/signoff.ci.txt | extracted |
+| duty_raw_pct (duty_untrimmed, printed) | 47.38 to 52.36 | 40.75 to 51.29 | 48.65 to 51.71 | 47.41 to 52.24 / 40.80 to 51.31 / 48.58 to 51.48 | | runs/signoff.ci.txt | extracted |
+| wrong_order_starts (iq_order) | 0 | 0 | 0 | 0 / 0 / 0 | 0 | runs/signoff.ci.txt | extracted |
+| ref_spur_dbc (spur) | -91.4 | -89.9 | -93.2 | -89.4 / -87.7 / -90.3 | at most -42 | runs/signoff.ci.txt | extracted |
+| logic testbench failures, unknown outputs after reset (logic_bench, logic_reset) | 0, 0 | | | 0, 0 | 0, 0 | runs/signoff.ci.txt | model |
+| pump up/down mismatch, worst code and output level (cp_match) | 1.01 % | 1.24 % | 1.30 % | same | at most 3 % | runs/cp.*.txt | schematic |
+| duty comparator offset, mean plus and minus 3 sigma of eight seeds (duty_comparator_offset) | -4.93 to 4.66 mV | | | same | within 6.3 mV | runs/strongarm.tt.txt | schematic |
 
-The jitter estimate splits into 0.200 ps from the VCO, 0.057 ps from the varactor bias, 0.188 ps from the pump and filter and 0.158 ps from the reference (runs/model.tt.txt); `make noise` draws the same budget by source.
+The drawn core is 140.4 by 170.7 um (23966 um2) and carries 981 fF of wiring capacitance, of which 62 to 69 fF sits on each tank node; I and Q differ by 0.16 fF on ip against qp and 0.28 fF on in against qn (runs/layout.qvco_core.md). The wiring lowered the window's top by about 10 % and its bottom by 5 %, against the 1 to 3 % planned, so the fixed tank capacitor went from 132 to 95 fF and the lower bank bits were enlarged (doc/notes/qvco_core-extracted-recentre.md). The VCO share of the jitter estimate rose from 0.200 to 0.876 ps. The extracted core's bias resistors simulate with the kit's fixed-width res_high_po_0p35 model, which has thermal noise, while the schematic's generic res_high_po model is noiseless; that is the likely cause, but no run has swapped the model to show it (signoff/pending, res_noise_model).
 
-![Tuning curves of the 16 bands at tt, from the vco bench (schematic, runs/vco.tt.txt)](doc/tuning_curves.png)
+![Layout of qvco_core, drawn by tools/layout_png.py from the GDS of make layout](doc/layout.png)
 
-![Lock transient of the all-transistor loop at tt, from the tloop bench (schematic, runs/tloop.tt.md)](doc/lock_transient.png)
+The jitter estimate splits into 0.876 ps from the VCO, 0.056 ps from the varactor bias, 0.181 ps from the pump and filter and 0.154 ps from the reference (runs/signoff.ci.txt, model bench at tt on the extracted core); `make noise` draws the budget by source.
 
-![Phase noise by source at tt, from make noise (estimate from the schematic, runs/noise.tt.txt)](doc/phase_noise.png)
+![Tuning curves of the 16 bands at tt, from the vco bench (schematic, before extraction; not redrawn for the extracted core)](doc/tuning_curves.png)
+
+![Lock transient of the all-transistor loop at tt, from the tloop bench (schematic, before extraction; not redrawn)](doc/lock_transient.png)
+
+![Phase noise by source at tt, from make noise (estimate from the schematic, before extraction; not redrawn)](doc/phase_noise.png)
 
 The first two plots are drawn by tools/plots.py (`make plots`), the third by tools/noise.py.
 
@@ -83,11 +87,13 @@ The project needs ngspice 45, OpenVAF, Verilator 5, Icarus Verilog, Magic 8.3 wi
 
 ## Status
 
-Every leaf block is hand-written transistors, the logic is synthesisable SystemVerilog, and the loop is judged at tt, slow and fast by the fitted model, the transistor loop bench and the block benches. `signoff run signoff/donq.toml` ends with SIGNOFF OPEN, which is not a sign-off.
+Every leaf block is hand-written transistors, the logic is synthesisable SystemVerilog, and the loop is judged at tt, slow and fast by the fitted model, the transistor loop bench and the block benches. The oscillator core is drawn and every bench that holds it simulates its extraction. `signoff run signoff/qvco_core.toml` ends with SIGNOFF OPEN. `signoff run signoff/donq.toml` ends with SIGNOFF FAIL, because the directivity fault still patches only the schematic; every row that fails there is on the pending list.
 
-- Missed: quad_err at slow, 5.22 degrees in one of 32 cases, from device mismatch in the converters (doc/notes/qbuf-converter-mismatch.md). A converter with twice the input devices met it in scratch runs but stopped the operating point of several decks at fast (doc/notes/cml2cmos-widened-operating-point.md). quad_err_stretch is missed at every corner.
-- Not built: the drawn core and its extraction, the logic through the stock flow (the flow rows), the datasheet, and the corner crossings.
-- Known weaknesses, each on the pending list: vctrl_ref's window scales with vdd, the divider runs free from start-up, C2 is 1.4 to 1.8 pF with the varactor load against 0.9 pF planned, the converters' trim step is 0.40 % at slow, and tloop holds 875 kit devices.
+- Missed: quad_err at slow, 6.04 degrees on the extracted core (5.22 on the schematic), from device mismatch in the converters (doc/notes/qbuf-converter-mismatch.md, attempts A to D). A converter with twice the input devices met it in scratch runs but stopped the operating point of several decks at fast (doc/notes/cml2cmos-widened-operating-point.md, cml2cmos-dc-latch.md). quad_err_stretch is missed at every corner.
+- Missed on the extracted core: win_overlap at fast (0.098 against 0.15, after three attempts) and win_high_layout at slow (3.219 GHz against the 3.30 GHz that budgeted the schematic for the wiring). band_overlap, band_low, band_high, win_low and win_high hold at every corner.
+- signoff/qvco_core.toml ends with SIGNOFF OPEN: DRC is open on one rule, licon.16, which Magic's full rules mark on every varactor gate and on a lone varactor from the kit's own generator too. The KLayout deck is clean, and LVS, PEX, core_coverage and the gate_contact fault pass.
+- Not built: the logic through the stock flow (the flow rows) and the corner crossings.
+- Known weaknesses, each on the pending list: vctrl_ref's window scales with vdd, the divider runs free from start-up, C2 is 1.4 to 1.8 pF with the varactor load against 0.9 pF planned, the converters' trim step is 0.40 % at slow, tloop holds 875 kit devices, and the generic res_high_po model is noiseless.
 
 signoff/pending lists every open item with its reason, and doc/design_review.rst keeps the review table. The design notes in doc/notes/ record each failure met and its fix. doc/logic.rst describes the logic.
 

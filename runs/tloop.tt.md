@@ -1,5 +1,9 @@
 # tloop at tt
 
+## Extracted core, CI run of commit f26486b (2026-12-21)
+
+tloop in the CI run of f26486b (`.ci/run` on a clean clone, signoff run signoff/donq.toml), with qvco_core as its merged extraction and every other block as schematic: 96.0 MHz reference, band 8, pump code 2, preset 0.917 V. ngspice elapsed time 1651.8 s, one thread. Figures, extracted: hold_cycles 58 of 95 reference cycles, initial_error_ps 299.90, held_error_ps -12.20, settle_ns 385.4, vctrl_final_v 0.9119 (5 mV from the preset), power_mw 25.96, iq_lead_final 1. The sections below are the schematic runs before extraction.
+
 Command, run from /work/main on 2026-12-21 through a scratch configuration that lists the project's cells and the tloop bench with its post script unchanged:
 
     signoff sim build/work/coord/coord.toml tloop --corner tt
