@@ -36,8 +36,10 @@ build/cosim/donq_cosim.so: model/cosim/donq_cosim.sv model/cosim/build.py $(wild
 
 # LAYOUT
 # The script draws and extracts qvco_core. Its fingers are then merged into the schematic's
-# device form, which the benches simulate.
+# device form, which the benches simulate. Old outputs are removed first, so a script that stops
+# early leaves nothing for signoff to judge.
 layout:
+	rm -f build/layout/qvco_core.gds build/layout/qvco_core.pex.spice build/layout/qvco_core.sim.spice
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/qvco_core.tcl
 	$(PYTHON_SYSTEM) tools/merge_fingers.py build/layout/qvco_core.pex.spice build/layout/qvco_core.sim.spice
 
