@@ -65,6 +65,10 @@ swaps: build
 logic: venv
 	$(PY) benches/logic/run.py
 
+.PHONY: flow
+flow:
+	flow/run.sh 2
+
 bands: venv
 	$(PY) tests/cases/make_bands.py
 
@@ -75,6 +79,14 @@ noise: build
 plots: build
 	$(PY) -m pip install --quiet -e '.[plots]'
 	$(PY) tools/plots.py
+
+# CORNER CROSSINGS
+# Outside CI. Every block's own bench once at each crossing, recorded in runs/crossings.md.
+CROSSINGS_JOBS ?= 1
+
+.PHONY: crossings
+crossings: osdi layout
+	$(PYTHON_SYSTEM) crossings/run.py --jobs $(CROSSINGS_JOBS)
 
 # DATASHEET
 # The last sign-off runs of donq and qvco_core must be recorded in runs/signoff.ci.txt first.

@@ -5,6 +5,7 @@ vco tuning bench: 16 bands, one vctrl staircase each from 0.4 to 1.3 V, settled 
 .include ../netlists/qvco.spice
 .include ../netlists/bias.spice
 .include ../netlists/cml_buf.spice
+.include ../netlists/vctrl_ref.spice
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -37,6 +38,13 @@ coin oin 0 26f
 coqp oqp 0 26f
 coqn oqn 0 26f
 
+* LOCK WINDOW TAPS
+* hold stays low, so only the tap ladder draws current. The reference's own vctrl pin rests
+* on vmid, where a hold would drive it.
+vhold hold 0 0
+vholdb holdb 0 {vdd}
+xref vmid hold holdb vlo vmid vhi vdd 0 vctrl_ref
+
 * START
 * A 50 fC kick into ip starts the I tank, and the directivity pulls Q in behind it.
 ikick 0 ip pwl(0 0 20p 0 70p 1m 120p 0)
@@ -46,13 +54,19 @@ ikick 0 ip pwl(0 0 20p 0 70p 1m 120p 0)
 
 .control
 set noaskquit
-save v(ip) v(in) v(qp) v(qn) v(vdd)
+save v(ip) v(in) v(qp) v(qn) v(vdd) v(vlo) v(vhi)
 op
 let supply = v(vdd)
+let tap_low = v(vlo)
+let tap_high = v(vhi)
 set supply_text = "$&supply"
+set low_text = "$&tap_low"
+set high_text = "$&tap_high"
 destroy all
 setplot const
 let vdd_level = $supply_text
+let window_low = $low_text
+let window_high = $high_text
 
 * SETTLING WINDOWS
 * Each level is read in three windows of six cycles, started 2.8 ns apart and ending with
@@ -158,7 +172,7 @@ foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
 end
 
 * FIGURES
-* Grid points 1 to 5 are 0.55 to 1.15 V, the window that the logic accepts for a lock point.
+* Grid points 1 to 5 are 0.55 to 1.15 V, the nominal lock window.
 let fmin = unitvec(16)
 let fmax = unitvec(16)
 let wmin = unitvec(16)
@@ -220,6 +234,64 @@ let settle_tau_ns = settle_tau
 let iq_phase_deg = iq
 print f_low_ghz f_high_ghz overlap_min_frac f_low_win_ghz f_high_win_ghz win_overlap_min_frac
 print rising_bands settle_rem_mhz settle_tau_ns iq_phase_deg
+
+* ACCEPTED WINDOW
+* The logic compares vctrl with taps of a ladder across vdd, so the window that it accepts moves
+* with the supply. Each band is read at the grid points inside the window and at both ends,
+* which are interpolated between their neighbouring grid points. A window off the 0.4 to 1.3 V
+* grid prints no figure, so its rows fail.
+let window_low_v = window_low
+let window_high_v = window_high
+print window_low_v window_high_v
+let grid_low = 0.4
+let grid_step = 0.15
+if window_low >= grid_low & window_high <= 1.3 & window_low < window_high
+  let low_index = floor((window_low - grid_low)/grid_step)
+  let high_index = floor((window_high - grid_low)/grid_step)
+  if high_index > 5
+    let high_index = 5
+  end
+  let low_frac = (window_low - grid_low)/grid_step - low_index
+  let high_frac = (window_high - grid_low)/grid_step - high_index
+  let amin = unitvec(16)
+  let amax = unitvec(16)
+  let b = 0
+  while b < 16
+    let base = 7*b
+    let lower = base + low_index
+    let upper = base + high_index
+    let f_bottom = freq[lower] + low_frac*(freq[lower+1] - freq[lower])
+    let f_top = freq[upper] + high_frac*(freq[upper+1] - freq[upper])
+    let amin[b] = min(f_bottom, f_top)
+    let amax[b] = max(f_bottom, f_top)
+    let k = lower + 1
+    while k <= upper
+      let level = freq[k]
+      if level < amin[b]
+        let amin[b] = level
+      end
+      if level > amax[b]
+        let amax[b] = level
+      end
+      let k = k + 1
+    end
+    let b = b + 1
+  end
+  let acc_overlap = unitvec(15)
+  let b = 0
+  while b < 15
+    let narrow = min(amax[b] - amin[b], amax[b+1] - amin[b+1])
+    let acc_overlap[b] = (amax[b+1] - amin[b])/narrow
+    let b = b + 1
+  end
+  let f_low_acc_ghz = vecmin(amin)
+  let f_high_acc_ghz = vecmax(amax)
+  let acc_overlap_min_frac = vecmin(acc_overlap)
+  print f_low_acc_ghz f_high_acc_ghz acc_overlap_min_frac
+else
+  echo "accepted window off the vctrl grid"
+end
+
 let b = 0
 foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let fmin_b$band = fmin[b]

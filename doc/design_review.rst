@@ -375,3 +375,173 @@ Repairs after the third reading
   schematic.
 - The retry still steps round the varactor model's fragile start rather than fixing it. That
   is written in doc/notes/model-varactor-first-step.md and stays open.
+
+Finds from the block work
+-------------------------
+
+These cases turned up while the blocks were built and run, after the three readings. None of them
+moves a row of the specification as it stands, except where the entry says so. Each is closed
+with the run that covers it, or left open with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 27
+     - vctrl_ref's taps come from a resistor ladder across vdd, so the window that the logic
+       accepts is 0.523 to 1.092 V at slow and 0.578 to 1.208 V at fast. The rows win_low and
+       win_high judge coverage inside 0.55 to 1.15 V only.
+     - Could hide a coverage gap at slow
+     - Two rows of the project's own, win_low_accepted and win_high_accepted, judge coverage
+       inside the window of the corner's own vctrl_ref taps, which the vco bench now reads. At
+       slow the taps sit at 0.523 and 1.092 V and the bands cover 2.725 to 3.214 GHz there. The
+       least overlap inside that window (0.138 at slow) is printed, because win_overlap already
+       stands unmet (vctrl-window-supply.md).
+     - win_low_accepted and win_high_accepted in the vco bench at every corner
+       (runs/vco.slow.txt)
+   * - 28
+     - The divider runs free from start-up, so the loop closes on an arbitrary phase error and
+       vctrl swings by most of a volt at loop closing (cold-start.md).
+     - Lengthens acquisition, no row missed
+     - None in the design. The model's cold starts close the loop the same way and lock in
+       21.7 to 22.8 us against the 40 us allowed. Releasing the divider on a reference edge is
+       left open.
+     - lock_time in the model bench (runs/model.*.txt)
+   * - 29
+     - With restart on loss cleared in CTRL, a loop slipping by less than 0.39 % is declared in
+       lock again, because the count criterion holds one count over 256 cycles
+       (logic-lock-returns-without-restart.md).
+     - Only with a non-default setting
+     - None. The criterion is the plan's, restart on loss is set at reset, and the sticky loss
+       bit in STATUS records the slip until it is written.
+     - logic bench, case "the same at 97.5 MHz, restart on loss clear" (runs/logic.tt.md)
+   * - 30
+     - A strong start (0.5 V on the Q tank) holds the core Q ahead in bands 0 and 15 at every
+       corner. Kicks up to 80 mV turn by themselves (qvco-strong-kick-q-ahead.md).
+     - Closed by the logic
+     - The sequencer reads iq_q after start-up, after the search and after lock, and quenches the
+       core through en, twice at most, before it flags a failure. Band 6 is not kicked in the iq
+       bench.
+     - logic bench iq cases (four Q-ahead cases), iq bench and iq_order at every corner
+   * - 31
+     - iq_flop's d and dref inputs delay clk90 and clk270 by about 0.5 ps at slow against the
+       0.3 ps estimated. iq_dummy balances the clock pins only (qbuf-converter-mismatch.md).
+     - Adds to quad_err at slow
+     - None yet. An equal input load on clk0 and clk180 needs a dummy data cell in every bench's
+       phase loads. quad_err stays on the pending list with its attempts.
+     - qbuf bench (quad_err)
+   * - 32
+     - The varactors and other load put C2 at 1.43 to 1.84 pF against the 0.9 pF planned, and
+       lpf still draws 0.66 pF (model-fit.md).
+     - Moves the ripple pole, no row missed
+     - None. The model bench measures C2 at every lock point and judges bandwidth and peaking
+       with it. Re-centring lpf's drawn C2 is left open.
+     - loop_bw and loop_peaking in the model bench at every corner
+   * - 33
+     - With pump code 0, a loop started 0.3 ns off lock needs up to 90 reference cycles to enter
+       and hold a 25 ps window (loopbench-settle-tail.md).
+     - Slow settling tail, no row missed
+     - The loop bench's settling run lasts 160 cycles and holds 104 to 134 at the corners.
+       The tail comes from the real pole next to the loop zero and is left as designed.
+     - lock_settle in the loop bench at every corner
+   * - 34
+     - At slow the converters' duty runs far from a line over the trim codes, and the trim step
+       is 0.40 % against the 0.2 % planned (model-converter-duty.md).
+     - Coarser trim at slow, no row missed
+     - None. The duty SAR searches the real curve, and duty_trimmed holds with the detector
+       offset at every corner.
+     - duty bench (duty_trimmed)
+   * - 35
+     - With the 18 um2 comparator pair, the clocked monitor puts 124 mV peak to peak on vctrl at
+       tt (vctrl-monitor-kickback.md).
+     - Limits the monitor to vctrl_check
+     - The monitor clock is held low outside vctrl_check, which the row monitor_stopped judges.
+       A clocked monitor in lock is not supported.
+     - mon_kick bench (monitor_stopped)
+   * - 36
+     - tloop holds 875 kit devices against the 350 planned and takes 16 to 28 CPU-minutes at tt
+       (tloop-run-time.md).
+     - CI time only
+     - None. The run fits the 45-minute guard, and CI stays inside its CPU budget, printed at
+       the end of its log.
+     - tloop in CI (runs/cpu.ci.txt)
+   * - 37
+     - The kit's generic res_high_po model is noiseless (isnoisy=0), while the fixed-width
+       res_high_po_0p35 that the extraction gives is not. Every schematic block, the loop
+       filter's 20 kOhm included, simulates noiseless resistors.
+     - Understates the jitter estimate
+     - None in the netlists. The fixed-width models differ in resistance from the generic one
+       at the same size, so swapping them re-centres every bias. The filter resistor's thermal
+       noise, calculated as 4kTR through the loop's transfer with the budget's pump, filter and
+       Kvco (tools/filter_noise.py, a calculation, not a simulation), gives 0.07 to 0.08 ps,
+       which adds under 0.004 ps in quadrature to the 0.909 ps estimate. The noise of the bias
+       resistors in the schematic blocks is not estimated.
+     - jitter in the model bench at tt (runs/model.tt.txt)
+
+Corner crossings
+----------------
+
+Every block's own bench was run once at the four crossings of the specification's ranges (ss at
+-40 C, ff at 125 C and 1.71 V, ss with res and cap low, ff with res and cap high), outside CI,
+by crossings/run.py. runs/crossings.md holds every figure. The sign-off corners put ss at 125 C,
+so the three cases at ss and -40 C below had not been run before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 38
+     - At ss and -40 C div8_static does not divide. Its master keeper (0.42/1 um) beats the
+       input transmission gate, whose PMOS threshold is highest there, so fb_clk never rises
+       (crossing-div8_static.md).
+     - Blocks lock at ss, -40 C
+     - The six keepers at L = 2 um. The divider now gives a 10.0 ns first period at every
+       crossing and corner. The reset recovery time grows by 17.5 to 30 ps. At slow and at
+       both ss crossings it lies beyond the bench's bisection window (97.5 ps), so it is not
+       measured there.
+     - div8_first_period_cold (slow corner at -40 C) in CI, runs/crossings.md
+   * - 39
+     - At ss and -40 C the pfd does not re-arm. The arming node stops at 0.62 V because xupi
+       loses to the keeper xukn (crossing-pfd.md). At fast the same fight left up unarmed
+       1.2 ns after a reset, which no row caught.
+     - Blocks lock at ss, -40 C
+     - xukn and xdkn at L = 4 um. gain_20 is 1.25 at ss and -40 C and 1.27 to 1.39 at the
+       other corners; the static offsets move by up to 0.6 ps.
+     - pfd_rearm_cold (slow corner at -40 C) in CI, runs/crossings.md
+   * - 40
+     - At ss and -40 C the low monitor comparator needs 13.5 to 15.2 ns to decide at the vlo
+       tap, while vctrl_check read it one reference cycle after mon_clk rose. A false too_low
+       steps the band and can end the calibration in its failed state
+       (crossing-strongarm.md).
+     - Can fail calibration at ss, -40 C
+     - vctrl_check holds mon_clk high for three cycles and reads the comparators two cycles
+       after it rises, so the low monitor has 16 ns once the flops' clock-to-output and set-up
+       at slow are taken off. It decides in 15.24 ns at 2 mV at ss and -40 C. A check takes
+       four cycles. The strongarm bench itself, which clocks at 100 MHz, still fails at ss and
+       -40 C, because it gives the comparator 5 ns.
+     - monitor_decision (slow corner at -40 and 125 C) in CI, logic bench, flow slack
+   * - 41
+     - At ss and -40 C the converters' input inverters have thresholds that add up to nearly
+       the supply. clk0 has no edge at trim codes 0 and 16 and reaches 48.9 % at code 63, so the
+       duty trim can't reach 50 % there (crossing-cml2cmos.md).
+     - Blocks duty_trimmed at ss, -40 C
+     - Not mended yet. lvt input NMOS made the output rail to rail in scratch runs (51.4 % at
+       code 63), but the trim centre, step and mismatch must be set again at every corner.
+       Listed on signoff/pending.
+     - cml2cmos bench at ss_cold (runs/crossings.md)
+   * - 42
+     - At ss with res and cap low the core's coverage margin falls to 6.8 MHz (162.0 MHz at tt),
+       because the bottom of the window rises to 3.043 GHz.
+     - Thin margin, no row missed
+     - None.
+     - core bench at ss_rc_low (runs/crossings.md)

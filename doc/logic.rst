@@ -8,8 +8,8 @@ on fb_clk. CTRL resets with enable and start set, so the part calibrates from re
 traffic.
 
 The logic passes Verilator's lint with -Wall and no waivers, and runs in Icarus 13. Through
-``yosys -p "read_slang rtl/*.sv; synth -top donq_ctrl"`` it maps to 1516 generic cells, 270 of
-them flip-flops (runs/logic.tt.md). It has not been through the stock flow yet.
+``yosys -p "read_slang rtl/*.sv; synth -top donq_ctrl"`` it maps to 1515 generic cells, 271 of
+them flip-flops (runs/logic.tt.md). The README gives its figures through the stock flow.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +155,8 @@ reference.
      - 3
      -
    * - vctrl check
-     - 3
-     - 0.03
+     - 4
+     - 0.04
      -
      - 8
    * - Lock window
@@ -175,13 +175,13 @@ reference.
      - 2
      - 256
    * - Each band re-step
-     - 256 + 3
-     - 2.72
+     - 256 + 4
+     - 2.73
      - 5.6 with the lock window
      -
 
-A calibration with no re-step takes 2172 cycles from the release of rst_n, 22.8 us at 95.3 MHz.
-With two re-steps it takes 2690 cycles, 28.2 us, which meets the 30 us target of the cold-start
+A calibration with no re-step takes 2173 cycles from the release of rst_n, 22.8 us at 95.3 MHz.
+With two re-steps it takes 2693 cycles, 28.3 us, which meets the 30 us target of the cold-start
 budget and the 40 us row. The lock window alone is 0.1 us over its 2.6 us line.
 
 Band search
@@ -253,9 +253,13 @@ returns it at reset. Clocked at 100 MHz in lock, the two monitor comparators put
 peak on vctrl, a reference spur of -37.4 dBc at 100 MHz/V, against -42 dBc allowed. With the
 clock held low the ripple is under 1 uV (mon_kick bench at tt, runs/mon_kick.tt.txt, schematic).
 
-A check raises mon_clk for two cycles and reads both comparators one cycle after the rising edge,
-which leaves the StrongARM and its latch a full reference cycle to resolve. mon_lo and mon_hi are
-therefore taken as synchronous inputs.
+A check raises mon_clk for three cycles and reads both comparators two cycles after the rising
+edge. The comparators still evaluate once a check. The low comparator decides slowly at ss and
+-40 C, where its input pair runs in weak inversion at the vlo tap. In the monitor_resolve bench
+(schematic) it took 15.2 ns for 2 mV at that crossing (doc/notes/crossing-strongarm.md), more than
+one reference cycle. Two cycles leave it at least 20 ns less the flops' clock-to-output and set-up
+time, and the row monitor_decision holds it to that at the slow corner at -40 and 125 C.
+mon_lo and mon_hi are taken as synchronous inputs.
 
 Pump enable
 -----------
@@ -390,7 +394,7 @@ The testbench closes the logic's loops around a behavioural plant (benches/logic
 
 Checks made on every cycle of every case: pump_en never high under hold, holdb the inverse of
 hold, mon_clk high only during a check (busy, loop closed, not locked, at least 200 cycles of
-pumping, at most two cycles high) and low in reset, duty_clk only while locked and busy, no
+pumping, exactly three cycles high) and low in reset, duty_clk only while locked and busy, no
 unknown output after reset, and every quench exactly 8 cycles. At each rise of lock the bench
 counts the fb_clk edges of the 256 cycles before it, which must be 254 to 258. At each band step
 under the closed loop, vctrl must have been out of the window on the side the step corrects.

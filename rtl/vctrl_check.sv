@@ -12,9 +12,10 @@ module vctrl_check (
   output logic too_high
 );
 
-  // mon_clk is high for two cycles and the comparators are read one cycle after its rising edge.
+  // mon_clk is high for three cycles and the comparators are read two cycles after its rising edge,
+  // because the low comparator needs up to 15.2 ns to decide at ss and -40 C.
   // It stays low otherwise, because each evaluation kicks charge into vctrl.
-  typedef enum logic [1:0] {IDLE, EVALUATE, READ} state_t;
+  typedef enum logic [1:0] {IDLE, EVALUATE, RESOLVE, READ} state_t;
 
   state_t state;
 
@@ -37,7 +38,9 @@ module vctrl_check (
             state   <= EVALUATE;
           end
 
-        EVALUATE: begin
+        EVALUATE: state <= RESOLVE;
+
+        RESOLVE: begin
           too_low  <= !mon_lo;
           too_high <= mon_hi;
           state    <= READ;

@@ -26,6 +26,12 @@ SOURCE_PHRASES = {
     "jitter_stretch": "estimate from the {}",
     "logic_bench": "RTL with a behavioural plant",
     "logic_reset": "RTL",
+    "flow_drc": "routed logic, stock OpenROAD flow",
+    "flow_antenna": "routed logic, stock OpenROAD flow",
+    "flow_setup_slow": "routed logic, stock OpenROAD flow",
+    "flow_hold_slow": "routed logic, stock OpenROAD flow",
+    "flow_setup_fast": "routed logic, stock OpenROAD flow",
+    "flow_hold_fast": "routed logic, stock OpenROAD flow",
 }
 
 EXTRACTION_ROWS = ["band_low", "band_high", "band_overlap", "win_low", "win_high", "win_overlap", "quad_err"]

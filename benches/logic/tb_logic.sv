@@ -7,6 +7,7 @@ module tb_logic;
   localparam int  LOSS_BOUND = 1300;      // loss of lock flagged within this many cycles of a 0.3 % slip
   localparam real COLD_START_NS = 40000.0;
   localparam int  QUENCH_CYCLES = 8;
+  localparam int  MON_CYCLES = 3;        // mon_clk high for one check
 
   // CLOCK, DUT AND PLANT
   logic       ref_clk;
@@ -80,6 +81,7 @@ module tb_logic;
   bit     seen_unknown;
   bit     seen_early_lock;
   bit     seen_quench_length;
+  bit     seen_mon_length;
   bit     seen_duty_clk;
   integer lock_rises;
   integer hold_rises_after_lock;
@@ -126,10 +128,14 @@ module tb_logic;
     end
 
     pump_cycles = pump_en === 1'b1 ? pump_cycles + 1 : 0;
+    if (mon_clk === 1'b0 && mon_run > 0 && mon_run != MON_CYCLES && !seen_mon_length) begin
+      seen_mon_length = 1;
+      check(0, $sformatf("mon_clk high for %0d cycles in a check", mon_run));
+    end
     mon_run = mon_clk === 1'b1 ? mon_run + 1 : 0;
     if (mon_clk !== 1'b0 && !seen_mon) begin
       if (rst_n !== 1'b1 || busy !== 1'b1 || hold !== 1'b0 || lock !== 1'b0 || cal_done !== 1'b0
-          || pump_cycles < 200 || mon_run > 2) begin
+          || pump_cycles < 200 || mon_run > MON_CYCLES) begin
         seen_mon = 1;
         check(0, "mon_clk high outside the vctrl check");
       end
@@ -234,6 +240,7 @@ module tb_logic;
     seen_unknown = 0;
     seen_early_lock = 0;
     seen_quench_length = 0;
+    seen_mon_length = 0;
     seen_duty_clk = 0;
     lock_rises = 0;
     hold_rises_after_lock = 0;

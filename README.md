@@ -64,9 +64,24 @@ The jitter estimate splits into 0.876 ps from the VCO, 0.056 ps from the varacto
 
 The first two plots are drawn by tools/plots.py (`make plots`), the third by tools/noise.py.
 
+### Logic through the stock flow
+
+`make flow` (flow/run.sh) takes rtl/ through the stock OpenROAD flow on sky130hd with ref_clk at 100 MHz, fb_clk at 120 MHz, a 5 % derate early and late, and the flow repairing at slow and fast. Each corner is then timed alone in OpenSTA on the routed database with the flow's OpenRCX parasitics, the only extraction rules of the platform. Slow is ss at 100 C and 1.60 V, because the installed Liberty has no 125 C view. Yosys maps the logic to 1357 cells of 14166 um2, of which 271 are registers, and the routed block fills a die 198.2 um square at 40 % utilisation. The figures below come from a run of the flow bench's command (`flow/run.sh 2`) on the working tree of commit a184edc with vctrl_check reading the monitor two cycles after mon_clk rises, which took 17 CPU-minutes and 11 minutes on two threads.
+
+| Figure (row) | Value | Limit |
+|---|---|---|
+| route_violations (flow_drc) | 0 | 0 |
+| antenna_violations (flow_antenna) | 0 | 0 |
+| setup_slack_slow_ns (flow_setup_slow) | 0.766 | at least 0 |
+| hold_slack_slow_ns (flow_hold_slow) | 0.294 | at least 0 |
+| setup_slack_fast_ns (flow_setup_fast) | 3.812 | at least 0 |
+| hold_slack_fast_ns (flow_hold_fast) | 0.145 | at least 0 |
+
+The worst setup path at slow runs from the synchronised feedback count into lock_detect's expected count.
+
 ## Using it
 
-The project needs ngspice 45, OpenVAF, Verilator 5, Icarus Verilog, Magic 8.3 with the kit's sky130A technology, KLayout's Python module for the layout plot, a C++ compiler, Python 3.11 or newer with venv, GNU make and GNU time, and the sign-off command `signoff`, which judges every figure against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+The project needs ngspice 45, OpenVAF, Verilator 5, Icarus Verilog, Magic 8.3 with the kit's sky130A technology, KLayout with its Python module, Yosys, OpenROAD and OpenROAD-flow-scripts (at $FLOW_HOME) for the logic's flow, a C++ compiler, Python 3.11 or newer with venv, GNU make and GNU time, and the sign-off command `signoff`, which judges every figure against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 | Command | What it does |
 |---|---|
@@ -78,6 +93,8 @@ The project needs ngspice 45, OpenVAF, Verilator 5, Icarus Verilog, Magic 8.3 wi
 | `make model CORNER=ff` | the model bench at one corner: fit, bandwidth and peaking at every lock point, cold starts, jitter at tt |
 | `make loop` | the all-transistor loop at typical, with its lock figures |
 | `make logic` | the logic testbench and the reset test |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd, with its violations and the slack at slow and fast |
+| `make crossings` | every block's own bench at the four corner crossings, recorded in runs/crossings.md (not part of CI) |
 | `make noise` | the jitter budget alone, and doc/phase_noise.png |
 | `make bands` | the logic testbench's band tables, from runs/vco.*.txt |
 | `make swaps` | the first loop's behavioural loop with blocks swapped to transistors one at a time (not part of CI) |
@@ -91,9 +108,10 @@ Every leaf block is hand-written transistors, the logic is synthesisable SystemV
 
 - Missed: quad_err at slow, 6.04 degrees on the extracted core (5.22 on the schematic), from device mismatch in the converters (doc/notes/qbuf-converter-mismatch.md, attempts A to D). A converter with twice the input devices met it in scratch runs but stopped the operating point of several decks at fast (doc/notes/cml2cmos-widened-operating-point.md, cml2cmos-dc-latch.md). quad_err_stretch is missed at every corner.
 - Missed on the extracted core: win_overlap at fast (0.098 against 0.15, after three attempts) and win_high_layout at slow (3.219 GHz against the 3.30 GHz that budgeted the schematic for the wiring). band_overlap, band_low, band_high, win_low and win_high hold at every corner.
+- Corner crossings (runs/crossings.md, schematic except the core, not part of CI): at ss, 1.71 V and -40 C the divider stopped, the detector did not re-arm and the low vctrl monitor was read before it had decided. The divider's and detector's keepers were lengthened and the monitor is now read two cycles after its clock, and three rows of the project's own (div8_first_period_cold, pfd_rearm_cold, monitor_decision) judge the slow corner at -40 C in CI. The converters still fail there: clk0 reaches only 48.9 % at the top trim code, so the duty trim can't reach 50 % at ss and -40 C (doc/notes/crossing-cml2cmos.md, on the pending list). Every other block holds its rows at the four crossings.
+- quad_err, win_overlap and win_high_layout are on the pending list as out of reach, each with three recorded attempts and its best figure.
 - signoff/qvco_core.toml ends with SIGNOFF OPEN: DRC is open on one rule, licon.16, which Magic's full rules mark on every varactor gate and on a lone varactor from the kit's own generator too. The KLayout deck is clean, and LVS, PEX, core_coverage and the gate_contact fault pass.
-- Not built: the logic through the stock flow (the flow rows) and the corner crossings.
-- Known weaknesses, each on the pending list: vctrl_ref's window scales with vdd, the divider runs free from start-up, C2 is 1.4 to 1.8 pF with the varactor load against 0.9 pF planned, the converters' trim step is 0.40 % at slow, tloop holds 875 kit devices, and the generic res_high_po model is noiseless.
+- Known weaknesses, each in doc/design_review.rst with its reason and run: the divider runs free from start-up, C2 is 1.4 to 1.8 pF with the varactor load against 0.9 pF planned, the converters' trim step is 0.40 % at slow, tloop holds 875 kit devices, and the generic res_high_po model is noiseless. vctrl_ref's window scales with vdd, so the rows win_low_accepted and win_high_accepted judge coverage inside the window that the logic accepts at each corner.
 
 signoff/pending lists every open item with its reason, and doc/design_review.rst keeps the review table. The design notes in doc/notes/ record each failure met and its fix. doc/logic.rst describes the logic.
 
@@ -107,6 +125,8 @@ signoff/pending lists every open item with its reason, and doc/design_review.rst
 | model/ | the phase-domain Verilog-A oscillator, the behavioural detector and pump, and the logic's co-simulation wrapper (model/cosim/) |
 | donq/ | Python: waveform reading, measurement, the loop equations, the fit, the cold start and the noise budget |
 | layout/ | the Magic script that draws and extracts qvco_core |
+| flow/ | the script, configuration and constraints that take rtl/ through the stock OpenROAD flow |
+| crossings/ | the configurations and runner for the corner crossings, outside signoff/ so that CI does not run them |
 | tools/ | bench runner, plots, noise budget, loop table, device count, CPU report, finger merge, layout plot and balance, datasheet |
 | tests/ | pytest tests; tests/cases/ holds the inputs the project wrote, tests/faults/ the planted bugs |
 | signoff/ | the sign-off configurations (donq and the drawn core qvco_core), the locked limits, the core's own limits and the pending list |

@@ -66,3 +66,9 @@ This is the committed design (runs/vco.*.txt). win_overlap stays missed at fast,
 - Flip the coupling capacitors so that their bottom plates sit on the tank and not on the varactor gates. The gates would lose most of their 15 fF and the varactors would swing more inside the window.
 - Shorten the runs to the p trunks (62 to 69 fF a tank node now).
 - Draw the bank switch nodes tighter, which also keeps the weights the same at every corner.
+
+## win_high_layout after three attempts
+
+The row asks for 3.30 GHz at the top of the window at slow, which the plan set so that the schematic kept room for one to three percent of wiring. On the extraction the three attempts gave 3.215, 3.218 and 3.219 GHz at slow, so the row stays unmet with 3.219 GHz as its best figure, while win_high (3.20 GHz) holds at every corner.
+
+Re-centring can't reach it. The bottom band at slow carries 1.39 times the capacitance of the top band ((3.219 / 2.727) squared), so taking fixed capacitance out raises the bottom by about 0.72 of the top's fractional step. Lifting the top at slow by the 2.5 % that 3.30 GHz needs would lift the bottom by 1.8 %, and at fast the bottom of the window would go from 3.028 to about 3.083 GHz, past win_low's 3.0496. Both ends hold only if the window's tuning ratio at slow grows from 1.180 to about 1.202. A larger bank doesn't give that by itself, because its switch nodes keep part of each bit's capacitance when it is off (attempt 2). The routes left are those listed above, which redraw the tank to take parasitic capacitance off the varactor gates and tank nodes. They were not tried.
