@@ -16,7 +16,7 @@ donq is a 3.2 GHz four-phase clock PLL for the quarter-rate transmitter of a 12.
 
 ## Results
 
-Every figure below is from a run recorded in runs/. "Extracted" means that the bench held the drawn oscillator core as extracted by Magic (capacitance only, layout/qvco_core.tcl), with the other blocks as hand-written netlists with estimated wire loads. "Schematic" means hand-written netlists only. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. The sign-off runs of CI on a clean clone of commit f26486b are recorded in runs/signoff.ci.txt (every item of both configurations) and runs/cpu.ci.txt (194.8 CPU-minutes of simulation, 56 min 47 s on 8 cores). That run exited 1: every row failed only under its pending row, but the directivity fault, which then patched only the schematic, could not run against the drawn core. The fault now patches the oscillator level and is caught (doc/notes/fault-directivity-extraction.md); a whole CI run on that change is still to come. The column "before extraction" gives the same figure on the schematic core, from the CI run of commit 7044ad1 (runs/signoff.schematic.csv).
+Every figure below is from a run recorded in runs/. "Extracted" means that the bench held the drawn oscillator core as extracted by Magic (capacitance only, layout/qvco_core.tcl), with the other blocks as hand-written netlists with estimated wire loads. "Schematic" means hand-written netlists only. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. The table's figures come from the sign-off runs of CI on a clean clone of commit f26486b, recorded in runs/signoff.ci.txt (every item of both configurations) and runs/cpu.ci.txt (194.8 CPU-minutes of simulation, 56 min 47 s on 8 cores). The landing CI of commit a184edc passed. Later changes (the keepers of div8_static and pfd, the monitor read two cycles after its clock, the flow bench) were run in CI on commit f8d9704, which ended in ERROR: the loop bench at fast ran past its 20-minute guard with the flow's two threads beside eight simulations (doc/notes/loopbench-ci-guard.md). Every other row of that run met its limit or its pending row; its guard is now 30 minutes, and a whole CI run on that change is still to come. The column "before extraction" gives the same figure on the schematic core, from the CI run of commit 7044ad1 (runs/signoff.schematic.csv).
 
 | Figure (row) | tt | slow | fast | Before extraction, tt / slow / fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ The project needs ngspice 45, OpenVAF, Verilator 5, Icarus Verilog, Magic 8.3 wi
 
 ## Status
 
-Every leaf block is hand-written transistors, the logic is synthesisable SystemVerilog, and the loop is judged at tt, slow and fast by the fitted model, the transistor loop bench and the block benches. The oscillator core is drawn and every bench that holds it simulates its extraction. `signoff run signoff/qvco_core.toml` ends with SIGNOFF OPEN. `signoff run signoff/donq.toml` ended with SIGNOFF FAIL in the last CI run, because of the directivity fault since mended; every row that fails there is on the pending list.
+Every leaf block is hand-written transistors, the logic is synthesisable SystemVerilog, and the loop is judged at tt, slow and fast by the fitted model, the transistor loop bench and the block benches. The oscillator core is drawn and every bench that holds it simulates its extraction. `signoff run signoff/qvco_core.toml` ends with SIGNOFF OPEN. `signoff run signoff/donq.toml` ended in ERROR in the last local CI run (commit f8d9704), because the loop bench at fast ran past its guard; every row that failed there is on the pending list.
 
 - Missed: quad_err at slow, 6.04 degrees on the extracted core (5.22 on the schematic), from device mismatch in the converters (doc/notes/qbuf-converter-mismatch.md, attempts A to D). A converter with twice the input devices met it in scratch runs but stopped the operating point of several decks at fast (doc/notes/cml2cmos-widened-operating-point.md, cml2cmos-dc-latch.md). quad_err_stretch is missed at every corner.
 - Missed on the extracted core: win_overlap at fast (0.098 against 0.15, after three attempts) and win_high_layout at slow (3.219 GHz against the 3.30 GHz that budgeted the schematic for the wiring). band_overlap, band_low, band_high, win_low and win_high hold at every corner.
