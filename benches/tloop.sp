@@ -87,9 +87,7 @@ cw270 clk270 0 40f $ wire
 .ic v(xip.ip)=0.86 v(xip.in)=0.84 v(vctrl)={vpreset} v(xip.xlpf.zero)={vpreset}
 .ic v(xip.xpfd.uqb)={vdd} v(xip.xpfd.dqb)={vdd} v(xip.xdiv4.q1)=0 v(xip.xdiv4.q2)=0
 * A first step of 0.1 ps keeps the varactor model out of a Newton failure at the start.
-* Gmin stepping stays on: with the lengthened divider and detector keepers, source stepping alone
-* fails and ngspice falls back to its transient operating point, which runs past the guard.
-.options klu itl1=500 itl4=40
+.options klu itl1=500 gminsteps=0 itl4=40
 
 .control
 set filetype=binary

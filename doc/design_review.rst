@@ -505,19 +505,19 @@ so the three cases at ss and -40 C below had not been run before.
        input transmission gate, whose PMOS threshold is highest there, so fb_clk never rises
        (crossing-div8_static.md).
      - Blocks lock at ss, -40 C
-     - The six keepers at L = 2 um. The divider now gives a 10.0 ns first period at every
-       crossing and corner. The reset recovery time grows by 17.5 to 30 ps. At slow and at
-       both ss crossings it lies beyond the bench's bisection window (97.5 ps), so it is not
-       measured there.
-     - div8_first_period_cold (slow corner at -40 C) in CI, runs/crossings.md
+     - Open. Keepers at L = 2 um divided at every crossing, but together with entry 39 they
+       made the whole IP's operating point fail source stepping in tloop, and the model's
+       filter deck hung at fast under the pump_mirror fault, so they were withdrawn. Listed
+       on signoff/pending.
+     - div8_static bench at ss_cold (runs/crossings.md), CI of f8d9704
    * - 39
      - At ss and -40 C the pfd does not re-arm. The arming node stops at 0.62 V because xupi
        loses to the keeper xukn (crossing-pfd.md). At fast the same fight left up unarmed
        1.2 ns after a reset, which no row caught.
      - Blocks lock at ss, -40 C
-     - xukn and xdkn at L = 4 um. gain_20 is 1.25 at ss and -40 C and 1.27 to 1.39 at the
-       other corners; the static offsets move by up to 0.6 ps.
-     - pfd_rearm_cold (slow corner at -40 C) in CI, runs/crossings.md
+     - Open. xukn and xdkn at L = 4 um re-armed the detector at every crossing (gain_20 1.25
+       at ss and -40 C) and were withdrawn with entry 38. Listed on signoff/pending.
+     - pfd bench at ss_cold (runs/crossings.md), CI of f8d9704
    * - 40
      - At ss and -40 C the low monitor comparator needs 13.5 to 15.2 ns to decide at the vlo
        tap, while vctrl_check read it one reference cycle after mon_clk rose. A false too_low

@@ -16,7 +16,7 @@ donq is a 3.2 GHz four-phase clock PLL for the quarter-rate transmitter of a 12.
 
 ## Results
 
-Every figure below is from a run recorded in runs/. "Extracted" means that the bench held the drawn oscillator core as extracted by Magic (capacitance only, layout/qvco_core.tcl), with the other blocks as hand-written netlists with estimated wire loads. "Schematic" means hand-written netlists only. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. The table's figures come from the sign-off runs of CI on a clean clone of commit f26486b, recorded in runs/signoff.ci.txt (every item of both configurations) and runs/cpu.ci.txt (194.8 CPU-minutes of simulation, 56 min 47 s on 8 cores). The landing CI of commit a184edc passed. Later changes (the keepers of div8_static and pfd, the monitor read two cycles after its clock, the flow bench) were run in CI on commit f8d9704, which ended in ERROR: the loop bench at fast ran past its 20-minute guard with the flow's two threads beside eight simulations (doc/notes/loopbench-ci-guard.md). Every other row of that run met its limit or its pending row; its guard is now 30 minutes, and a whole CI run on that change is still to come. The column "before extraction" gives the same figure on the schematic core, from the CI run of commit 7044ad1 (runs/signoff.schematic.csv).
+Every figure below is from a run recorded in runs/. "Extracted" means that the bench held the drawn oscillator core as extracted by Magic (capacitance only, layout/qvco_core.tcl), with the other blocks as hand-written netlists with estimated wire loads. "Schematic" means hand-written netlists only. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. The table's figures come from the sign-off runs of CI on a clean clone of commit f26486b, recorded in runs/signoff.ci.txt (every item of both configurations) and runs/cpu.ci.txt (194.8 CPU-minutes of simulation, 56 min 47 s on 8 cores). The landing CI of commit a184edc passed. Later changes (the monitor read two cycles after its clock, the flow bench, the accepted-window rows, and keepers of div8_static and pfd since withdrawn) were run in CI on commit f8d9704, which exited 1 after 85 minutes and 340.8 CPU-minutes: the loop bench at fast ran past its 20-minute guard, and under the pump_mirror fault the model bench at fast ran past its own, most likely from the keepers (doc/notes/loopbench-ci-guard.md, crossing-pfd.md). Every other row of its spec check met its limit or its pending row. The keepers are withdrawn and the loop guard is 30 minutes, and a whole CI run on that state is still to come. The column "before extraction" gives the same figure on the schematic core, from the CI run of commit 7044ad1 (runs/signoff.schematic.csv).
 
 | Figure (row) | tt | slow | fast | Before extraction, tt / slow / fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
@@ -104,11 +104,11 @@ The project needs ngspice 45, OpenVAF, Verilator 5, Icarus Verilog, Magic 8.3 wi
 
 ## Status
 
-Every leaf block is hand-written transistors, the logic is synthesisable SystemVerilog, and the loop is judged at tt, slow and fast by the fitted model, the transistor loop bench and the block benches. The oscillator core is drawn and every bench that holds it simulates its extraction. `signoff run signoff/qvco_core.toml` ends with SIGNOFF OPEN. `signoff run signoff/donq.toml` ended in ERROR in the last local CI run (commit f8d9704), because the loop bench at fast ran past its guard; every row that failed there is on the pending list.
+Every leaf block is hand-written transistors, the logic is synthesisable SystemVerilog, and the loop is judged at tt, slow and fast by the fitted model, the transistor loop bench and the block benches. The oscillator core is drawn and every bench that holds it simulates its extraction. `signoff run signoff/qvco_core.toml` ends with SIGNOFF OPEN. `signoff run signoff/donq.toml` ended with SIGNOFF FAIL in the last local CI run (commit f8d9704), because the loop bench at fast and the pump_mirror fault's model bench at fast ran past their guards; every row that failed there is on the pending list.
 
 - Missed: quad_err at slow, 6.04 degrees on the extracted core (5.22 on the schematic), from device mismatch in the converters (doc/notes/qbuf-converter-mismatch.md, attempts A to D). A converter with twice the input devices met it in scratch runs but stopped the operating point of several decks at fast (doc/notes/cml2cmos-widened-operating-point.md, cml2cmos-dc-latch.md). quad_err_stretch is missed at every corner.
 - Missed on the extracted core: win_overlap at fast (0.098 against 0.15, after three attempts) and win_high_layout at slow (3.219 GHz against the 3.30 GHz that budgeted the schematic for the wiring). band_overlap, band_low, band_high, win_low and win_high hold at every corner.
-- Corner crossings (runs/crossings.md, schematic except the core, not part of CI): at ss, 1.71 V and -40 C the divider stopped, the detector did not re-arm and the low vctrl monitor was read before it had decided. The divider's and detector's keepers were lengthened and the monitor is now read two cycles after its clock, and three rows of the project's own (div8_first_period_cold, pfd_rearm_cold, monitor_decision) judge the slow corner at -40 C in CI. The converters still fail there: clk0 reaches only 48.9 % at the top trim code, so the duty trim can't reach 50 % at ss and -40 C (doc/notes/crossing-cml2cmos.md, on the pending list). Every other block holds its rows at the four crossings.
+- Corner crossings (runs/crossings.md, schematic except the core, not part of CI): at ss, 1.71 V and -40 C the divider stops, the detector does not re-arm, the converters can't trim the duty to 50 % and the low vctrl monitor was read before it had decided. The monitor is now read two cycles after its clock, and the row monitor_decision judges the slow corner at -40 C in CI. Lengthened keepers mended the divider and the detector at the crossing but made the whole IP's operating point fragile in CI, so they were withdrawn; those two cases and the converters' are on the pending list (doc/notes/crossing-*.md). Every block holds its rows at the other three crossings.
 - quad_err, win_overlap and win_high_layout are on the pending list as out of reach, each with three recorded attempts and its best figure.
 - signoff/qvco_core.toml ends with SIGNOFF OPEN: DRC is open on one rule, licon.16, which Magic's full rules mark on every varactor gate and on a lone varactor from the kit's own generator too. The KLayout deck is clean, and LVS, PEX, core_coverage and the gate_contact fault pass.
 - Known weaknesses, each in doc/design_review.rst with its reason and run: the divider runs free from start-up, C2 is 1.4 to 1.8 pF with the varactor load against 0.9 pF planned, the converters' trim step is 0.40 % at slow, tloop holds 875 kit devices, and the generic res_high_po model is noiseless. vctrl_ref's window scales with vdd, so the rows win_low_accepted and win_high_accepted judge coverage inside the window that the logic accepts at each corner.

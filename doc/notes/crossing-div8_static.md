@@ -12,13 +12,13 @@ A scratch copy of the ss_cold deck showed the first flop stuck in its master. Wh
 
 The master keeper (xk1n, nfet 0.42/1 um, gate y1 at vdd) fought the input transmission gate. At 20.1 ns in the scratch run the keeper sank 47.7 uA, and the gate's PMOS (0.8/0.15 um) supplied 37.9 uA and its NMOS 10.3 uA. The PMOS has a 0.92 V threshold at ss and -40 C and its source, q1b, had sagged to 1.46 V under the same load, so it had about 0.5 V of overdrive against the keeper's 1.06 V. The NMOS passes a high level only to about vdd less its threshold. At 125 C the thresholds are lower and the gate wins, so the slow sign-off corner passed.
 
-## Fix
+## Attempt 1
 
 The six keeper devices (xk1p, xk1n, xk2p, xk2n, xk3p, xk3n) are now 0.42/2 um in netlists/div8_static.spice. They only hold the master against leakage while clk is high, which a 2 um device still does with a wide margin. The junction areas depend on the width and are unchanged.
 
-The row div8_first_period_cold judges release_period_min_ns (at least 9.99 ns) at the slow corner moved to -40 C, which is exactly ss_cold. CI makes one extra div8_static run for it, about 1 CPU-minute.
+While attempt 1 stood, the row div8_first_period_cold judged release_period_min_ns (at least 9.99 ns) at the slow corner moved to -40 C, which is exactly ss_cold. CI makes one extra div8_static run for it, about 1 CPU-minute.
 
-## Runs after the fix
+## Runs of attempt 1
 
 All figures are from the schematic. The sign-off corners come from `tools/bench.py signoff/donq.toml div8_static CORNER` (runs/div8_static.tt.txt, .slow.txt, .fast.txt), the row at -40 C from the same slow run, and the crossings from runs/crossings.md. div8_static holds no resistor or MIM, so ss_rc_low reads as slow and ff_rc_high as fast.
 
@@ -36,3 +36,7 @@ All figures are from the schematic. The sign-off corners come from `tools/bench.
 The recovery time is the latest reset release before a rising clk edge that still counts that edge (release_boundary_early_ps). It grows by 17.5 to 30 ps where the bench brackets it, and the first period stays exactly eight clk periods either side of the boundary. The divider draws 6.6 to 11.0 uW more.
 
 Note that the bench bisects the boundary between 100 and 20 ps before the edge and never simulates the 100 ps end. At slow and at both ss crossings every bisection point left the edge uncounted, so the bench reports the window's end (-100 ps) and the recovery time is only known to be at least 97.5 ps there. The bench's window must be widened before that figure is quoted. The first period is unaffected, since a release inside the recovery time only delays the first toggle by one clk period.
+
+## Attempt 1 withdrawn
+
+The lengthened keepers went into commit b5ac3c5 with a row that judged the slow corner at -40 C, and both rows held in CI on f8d9704. In the same runs the whole IP's operating point became fragile. tloop's first operating point failed source stepping and fell back to ngspice's transient operating point (tloop-keeper-operating-point.md), and under the pump_mirror fault the model bench's filter deck at fast, which took 23 s before, was still running at its 16-minute guard, so the fault was not caught. That hang was not reproduced alone, and the keepers are its most likely cause, since no other netlist in that deck changed. With only one of the two keeper changes undone, tloop's source stepping completed again on a scratch copy. The keepers and their rows were taken out again in the next commit, and the case stands on the pending list. A mend must keep a DC path that the operating point can find, for example a keeper that is switched off while the input gate drives, rather than a weaker one.

@@ -14,13 +14,13 @@ The arming node is held by a keeper. While ua is low, uab is high and xukn (nfet
 
 The same fight slowed the re-arm at the fast sign-off corner (ff, 1.89 V, -40 C). In the frequency-error case of the bench the reset ends about 1.2 ns before the next ref edge. A scratch copy of that case at fast showed ua still at 0.87 V, below vdd/2, when ref rose at 25.7 ns, and up did not rise until the next ref edge at 35.7 ns. freq_err_up_on_pct read 26.7 % at fast against about 39 % at tt and slow. No row judges that figure, so sign-off did not flag it. With the fix, ua crosses vdd/2 0.3 ns after up falls, and up follows every ref edge.
 
-## Fix
+## Attempt 1
 
 xukn and xdkn are now 0.42/4 um in netlists/pfd.spice. They only hold ua and da low against the leakage of an off xupi or xdpi while ref or fb is high. The junction areas depend on the width and are unchanged.
 
-The row pfd_rearm_cold judges gain_20 (at least 1) at the slow corner moved to -40 C, which is exactly ss_cold. gain_20 is the slope of up minus dn width against the pin error over the +20 and -20 ps cycles, so it needs pulses on both sides in two cycles well after the start, each after a re-arm. A detector that does not re-arm gives no width and the run is voided, so the row fails. The present design gives 1.25 to 1.39 at every crossing and sign-off corner. CI makes one extra pfd run for the row, 3.0 CPU-minutes (signoff sim of pfd at slow, user and system), and no other, because no other row judges the pfd bench.
+While attempt 1 stood, the row pfd_rearm_cold judged gain_20 (at least 1) at the slow corner moved to -40 C, which is exactly ss_cold. gain_20 is the slope of up minus dn width against the pin error over the +20 and -20 ps cycles, so it needs pulses on both sides in two cycles well after the start, each after a re-arm. A detector that does not re-arm gives no width and the run is voided, so the row fails. The present design gives 1.25 to 1.39 at every crossing and sign-off corner. CI makes one extra pfd run for the row, 3.0 CPU-minutes (signoff sim of pfd at slow, user and system), and no other, because no other row judges the pfd bench.
 
-## Runs after the fix
+## Runs of attempt 1
 
 All figures are from the schematic, with the divider's keepers at 2 um as well. The sign-off corners come from `tools/bench.py` at tt, slow and fast (runs/pfd.tt.txt, .slow.txt, .fast.txt) and the crossings from runs/crossings.md. tools/bench.py was given a copy of signoff/donq.toml without the pfd_rearm_cold row, because with that row `signoff sim ... pfd --corner slow` makes only the -40 C run and the record needs the corner's own. The header of each record names that copy.
 
@@ -41,3 +41,7 @@ All figures are from the schematic, with the divider's keepers at 2 um as well. 
 The slow run at -40 C for the row gave gain_20 = 1.247, the same as the ss_cold crossing. The pulse widths, gains and delays hardly move. The static offsets move by up to 0.6 ps, partly through the divider's edges. At fast and ff_rc_high the power falls by 26 uW and the up share in the frequency-error case rises from 26.7 to 44.2 %, both from the re-arm above. 44.2 % is above the other corners' 39 %, and that case was not examined further.
 
 The model, loop and spur benches also simulate pfd and div8_static, and they were not rerun with the fix.
+
+## Attempt 1 withdrawn
+
+The lengthened keepers went into commit b5ac3c5 with a row that judged the slow corner at -40 C, and both rows held in CI on f8d9704. In the same runs the whole IP's operating point became fragile. tloop's first operating point failed source stepping and fell back to ngspice's transient operating point (tloop-keeper-operating-point.md), and under the pump_mirror fault the model bench's filter deck at fast, which took 23 s before, was still running at its 16-minute guard, so the fault was not caught. That hang was not reproduced alone, and the keepers are its most likely cause, since no other netlist in that deck changed. With only one of the two keeper changes undone, tloop's source stepping completed again on a scratch copy. The keepers and their rows were taken out again in the next commit, and the case stands on the pending list. A mend must keep a DC path that the operating point can find, for example a keeper that is switched off while the input gate drives, rather than a weaker one.

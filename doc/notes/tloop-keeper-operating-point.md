@@ -3,3 +3,4 @@
 - Seen: in the CI run of commit b5ac3c5, tloop's first operating point failed source stepping ("singular matrix" at a varactor node of the extracted core) and ngspice fell back to its transient operating point. The run was still going at 38 minutes against the 45-minute guard, where it took 20 to 28 minutes before.
 - Cause: the deck allowed source stepping only (gminsteps = 0, kept from the vco bench, where gmin stepping once settled on a false state between runs). The divider keepers at L = 2 um and the detector keepers at L = 4 um, lengthened for the ss and -40 C crossing, were enough to make source stepping fail. With either change undone on a scratch copy of the deck, source stepping completed.
 - Fix: gmin stepping is allowed again in tloop. On a scratch copy of the CI deck, dynamic gmin stepping completed in 6.4 s and gave the same tank, vctrl and fb_clk voltages as source stepping on the old detector, with 0.18 mA less supply current from the detector's weaker keeper. The second transient's operating point, after the reset, also converged by gmin stepping.
+- Withdrawn: the keepers went back to their old lengths after the model's filter deck hung under the pump_mirror fault at fast in the same CI run (crossing-div8_static.md), so tloop is back to source stepping alone, with which it passed before.
