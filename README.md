@@ -16,7 +16,7 @@ donq is a 3.2 GHz four-phase clock PLL for the quarter-rate transmitter of a 12.
 
 ## Results
 
-Every figure below is from a run recorded in runs/. "Extracted" means that the bench held the drawn oscillator core as extracted by Magic (capacitance only, layout/qvco_core.tcl), with the other blocks as hand-written netlists with estimated wire loads. "Schematic" means hand-written netlists only. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. The table's figures come from the sign-off runs of CI on a clean clone of commit f26486b, recorded in runs/signoff.ci.txt (every item of both configurations) and runs/cpu.ci.txt (194.8 CPU-minutes of simulation, 56 min 47 s on 8 cores). The landing CI of commit a184edc passed. Later changes (the monitor read two cycles after its clock, the flow bench, the accepted-window rows, and keepers of div8_static and pfd since withdrawn) were run in CI on commit f8d9704, which exited 1 after 85 minutes and 340.8 CPU-minutes: the loop bench at fast ran past its 20-minute guard, and under the pump_mirror fault the model bench at fast ran past its own, most likely from the keepers (doc/notes/loopbench-ci-guard.md, crossing-pfd.md). Every other row of its spec check met its limit or its pending row. The keepers are withdrawn and the loop guard is 30 minutes, and a whole CI run on that state is still to come. The column "before extraction" gives the same figure on the schematic core, from the CI run of commit 7044ad1 (runs/signoff.schematic.csv).
+Every figure below is from a run recorded in runs/. "Extracted" means that the bench held the drawn oscillator core as extracted by Magic (capacitance only, layout/qvco_core.tcl), with the other blocks as hand-written netlists with estimated wire loads. "Schematic" means hand-written netlists only. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. The table's figures come from the sign-off runs of CI on a clean clone of commit f26486b, recorded in runs/signoff.ci.txt (every item of both configurations) and runs/cpu.ci.txt (194.8 CPU-minutes of simulation, 56 min 47 s on 8 cores). The landing CI of commit a184edc passed. Later changes (the monitor read two cycles after its clock, the flow bench, the accepted-window rows, and keepers of div8_static and pfd since withdrawn) were run in CI on commit f8d9704, which exited 1 after 85 minutes and 340.8 CPU-minutes: the loop bench at fast ran past its 20-minute guard, and under the pump_mirror fault the model bench at fast ran past its own, most likely from the keepers (doc/notes/loopbench-ci-guard.md, crossing-pfd.md). Every other row of its spec check met its limit or its pending row. The keepers are withdrawn and the flow bench now runs on one thread, and a whole CI run on that state is still to come. The column "before extraction" gives the same figure on the schematic core, from the CI run of commit 7044ad1 (runs/signoff.schematic.csv).
 
 | Figure (row) | tt | slow | fast | Before extraction, tt / slow / fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The first two plots are drawn by tools/plots.py (`make plots`), the third by too
 
 ### Logic through the stock flow
 
-`make flow` (flow/run.sh) takes rtl/ through the stock OpenROAD flow on sky130hd with ref_clk at 100 MHz, fb_clk at 120 MHz, a 5 % derate early and late, and the flow repairing at slow and fast. Each corner is then timed alone in OpenSTA on the routed database with the flow's OpenRCX parasitics, the only extraction rules of the platform. Slow is ss at 100 C and 1.60 V, because the installed Liberty has no 125 C view. Yosys maps the logic to 1357 cells of 14166 um2, of which 271 are registers, and the routed block fills a die 198.2 um square at 40 % utilisation. The figures below come from a run of the flow bench's command (`flow/run.sh 2`) on the working tree of commit a184edc with vctrl_check reading the monitor two cycles after mon_clk rises, which took 17 CPU-minutes and 11 minutes on two threads.
+`make flow` (flow/run.sh) takes rtl/ through the stock OpenROAD flow on sky130hd with ref_clk at 100 MHz, fb_clk at 120 MHz, a 5 % derate early and late, and the flow repairing at slow and fast. Each corner is then timed alone in OpenSTA on the routed database with the flow's OpenRCX parasitics, the only extraction rules of the platform. Slow is ss at 100 C and 1.60 V, because the installed Liberty has no 125 C view. Yosys maps the logic to 1357 cells of 14166 um2, of which 271 are registers, and the routed block fills a die 198.2 um square at 40 % utilisation. The figures below come from a run of the flow bench's command (`flow/run.sh 2`) on the working tree of commit a184edc with vctrl_check reading the monitor two cycles after mon_clk rises, which took 17 CPU-minutes and 11 minutes on two threads. The CI bench runs it on one thread (`flow/run.sh 1`), and `make flow` on two.
 
 | Figure (row) | Value | Limit |
 |---|---|---|
