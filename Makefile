@@ -50,13 +50,13 @@ layout-png: layout
 test: venv
 	$(PY) -m pytest -q tests
 
-bench: build
+bench: build layout
 	$(PY) tools/bench.py $(CONFIG) $(BLOCK) $(CORNER)
 
-loop: build
+loop: build layout
 	$(PY) tools/bench.py $(CONFIG) tloop $(CORNER)
 
-model: build
+model: build layout
 	$(PY) tools/bench.py $(CONFIG) model $(CORNER)
 
 swaps: build
@@ -72,7 +72,7 @@ flow:
 bands: venv
 	$(PY) tests/cases/make_bands.py
 
-noise: build
+noise: build layout
 	$(PY) -m pip install --quiet -e '.[plots]'
 	$(PY) tools/noise.py
 

@@ -3,6 +3,8 @@ import os
 import re
 import resource
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -94,6 +96,7 @@ class Simulator:
         self.cpu = {}
         self.stairs = {}
         self._sc = None
+        self._lock = threading.Lock()
 
     def standard_cell(self):
         """The kit's clkinv_2, which a command bench's netlist does not carry."""
@@ -120,8 +123,9 @@ class Simulator:
         lines += [f".include {path}" for path in includes]
         deck = "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
         log, cpu = run_deck(self.corner.folder, name, deck, gmin_retry=True, error=BenchError)
-        self.cpu[name] = self.cpu.get(name, 0.0) + cpu
-        self.runs += 1
+        with self._lock:
+            self.cpu[name] = self.cpu.get(name, 0.0) + cpu
+            self.runs += 1
         return log
 
     def raw(self, name):
@@ -951,8 +955,13 @@ def run_loop(sim, out):
     edges = fb[0] - pump.source_delay + period * np.arange(CYCLES + 1)
     stop = fb[0] + CYCLES * period + 0.6e-9
     saves = ["v(xip.refp)", "v(fb_clk)", "v(xip.divclk)", "i(vdd)", "v(vctrl)"]
-    held = transistor_run(sim, "locked", band, code, vpreset, True, edges, stop, saves)
-    stepped = transistor_run(sim, "stepped", band, code, vpreset, True, edges + PHASE_STEP, stop, saves[:2])
+    # The two runs are independent, so they go side by side, one thread each. Sequential, they
+    # took two thirds of the bench's time at fast.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        held = pool.submit(transistor_run, sim, "locked", band, code, vpreset, True, edges, stop, saves)
+        stepped = pool.submit(transistor_run, sim, "stepped", band, code, vpreset, True, edges + PHASE_STEP, stop,
+                              saves[:2])
+        held, stepped = held.result(), stepped.result()
     err_a = run_errors(held, "v(xip.refp)", "v(fb_clk)", vdd)
     err_b = run_errors(stepped, "v(xip.refp)", "v(fb_clk)", vdd)
     fbs = crossings(held.time, held["v(fb_clk)"], vdd / 2, "rise", name="fb_clk")

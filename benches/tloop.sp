@@ -107,11 +107,13 @@ alterparam tref = $&tref_locked
 reset
 
 * LOCK RUN
-tran 0.1p 1.0u 0 6p
+* The loop settles 385 ns after the first reference edge, so 0.85 us holds 44 cycles against the 30
+* that lock_tt asks for (58 at 1 us, which took 15 % more time).
+tran 0.1p 0.85u 0 6p
 let refp = v(xip.refp)
 let fbp = v(fb_clk)
 write tloop.raw refp fbp vctrl
-meas tran supply avg i(vdd) from=0.9479u to=1.0u
+meas tran supply avg i(vdd) from=0.7979u to=0.85u
 let power_mw = -supply * v(vdd)[0] * 1e3
 let half = v(vdd)[0] / 2
 echo "first_fb_ns = $first_fb_ns"

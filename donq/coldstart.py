@@ -2,6 +2,7 @@ import json
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -494,13 +495,18 @@ def lock_times(header, netlist, folder, plant, *, references=None, osdi=None, li
     except (MeasureError, WaveformError, OSError) as error:
         raise ColdStartError(f"setup: {error}") from None
 
-    # Every reference runs even when one fails, so a failure comes with the others' figures.
-    results, failures = {}, []
-    for fref in references:
+    # Every reference runs even when one fails, so a failure comes with the others' figures. The
+    # runs are independent, so they go side by side, one ngspice thread each.
+    def start(fref):
         name = f"ref{fref / 1e6:.4f}".replace(".", "p")
+        return run_reference(header, netlist, folder / name, checked, fref, setup, osdi.resolve(), library.resolve())
+
+    with ThreadPoolExecutor(max_workers=len(references)) as pool:
+        runs = [(fref, pool.submit(start, fref)) for fref in references]
+    results, failures = {}, []
+    for fref, run in runs:
         try:
-            figures = run_reference(header, netlist, folder / name, checked, fref, setup, osdi.resolve(),
-                                    library.resolve())
+            figures = run.result()
         except (ColdStartError, MeasureError, WaveformError, OSError) as error:
             failures.append(f"{fref / 1e6:.4f} MHz: {error}")
             continue

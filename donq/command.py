@@ -44,6 +44,24 @@ FAILURE = re.compile(
     re.IGNORECASE)
 
 
+def _ngspice(folder, deck):
+    """Run ngspice in batch on one deck; its exit code, output and its own CPU seconds.
+
+    The CPU comes from this child's own resource usage, so that decks run side by side from
+    threads each get their own figure.
+    """
+    with open(Path(folder) / f".{deck}.out", "w+") as out, open(Path(folder) / f".{deck}.err", "w+") as err:
+        child = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=err)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        stdout, stderr = out.read(), err.read()
+    (Path(folder) / f".{deck}.out").unlink()
+    (Path(folder) / f".{deck}.err").unlink()
+    return child.returncode, stdout, stderr, usage.ru_utime + usage.ru_stime
+
+
 def run_deck(folder, name, deck, gmin_retry=False, outputs=(), error=BenchError):
     """Run NAME.sp in folder and return its log and CPU seconds, the log kept as NAME.log. Only
     the varactor overflow is retried; any other ngspice error, or a missing output, raises error."""
@@ -60,16 +78,14 @@ def run_deck(folder, name, deck, gmin_retry=False, outputs=(), error=BenchError)
         path.write_text(text)
         for output in outputs:
             (folder / output).unlink(missing_ok=True)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        returncode, stdout, stderr, seconds = _ngspice(folder, path.name)
+        cpu += seconds
 
         # ngspice prints a progress line a step on stderr, which the log does not need
-        log = done.stdout + "\n".join(line for line in done.stderr.splitlines() if "Reference value" not in line)
+        log = stdout + "\n".join(line for line in stderr.splitlines() if "Reference value" not in line)
         (folder / f"{name}.log").write_text(log)
         failed = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-        if done.returncode == 0 and not failed:
+        if returncode == 0 and not failed:
             missing = [output for output in outputs if not (folder / output).is_file()]
             if missing:
                 raise error(f"{path}: ngspice wrote no {', '.join(missing)}; see {name}.log")

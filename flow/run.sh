@@ -31,3 +31,9 @@ for corner in slow fast; do
 done
 
 python3 flow/report.py "$work"
+
+# CPU
+# User and system time of every tool the flow started, printed for tools/cpu_report.py. times runs
+# in this shell, not in a pipe, because a subshell would report its own zero times.
+times > "$work/times.txt"
+awk 'NR == 2 {split($1, u, /[ms]/); split($2, s, /[ms]/); printf "cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2]}' "$work/times.txt"

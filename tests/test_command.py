@@ -96,3 +96,17 @@ def test_caller_error_class(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, 'echo "Error: no such vector v(x)"; exit 0\n')
     with pytest.raises(OwnError, match="no such vector"):
         run_deck(tmp_path, "osc", "osc\n.end\n", error=OwnError)
+
+
+def test_cpu_is_each_runs_own_from_threads(tmp_path, monkeypatch):
+    # one deck spins for about 0.6 s of CPU while the other sleeps across it
+    from concurrent.futures import ThreadPoolExecutor
+    fake_ngspice(tmp_path, monkeypatch,
+                 'case "$deck" in busy*) python3 -c "import time; t = time.process_time()\n'
+                 'while time.process_time() - t < 0.6: pass" ;; *) sleep 1.5 ;; esac\necho "f = 1"\n')
+    with ThreadPoolExecutor(2) as pool:
+        busy = pool.submit(run_deck, tmp_path, "busy", "busy\n.end\n")
+        idle = pool.submit(run_deck, tmp_path, "idle", "idle\n.end\n")
+    (_, busy_cpu), (_, idle_cpu) = busy.result(), idle.result()
+    assert 0.5 < busy_cpu < 2.0
+    assert idle_cpu < 0.3

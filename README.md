@@ -79,6 +79,13 @@ The first two plots are drawn by tools/plots.py (`make plots`), the third by too
 
 The worst setup path at slow runs from the synchronised feedback count into lock_detect's expected count.
 
+## Quick start
+
+```
+make loop     # the all-transistor loop at tt: builds the model, the logic and the core, then locks
+make check    # every test and `signoff run` on both configurations, as CI runs it
+```
+
 ## Using it
 
 The project needs ngspice 45, OpenVAF, Verilator 5, Icarus Verilog, Magic 8.3 with the kit's sky130A technology, KLayout with its Python module, Yosys, OpenROAD and OpenROAD-flow-scripts (at $FLOW_HOME) for the logic's flow, a C++ compiler, Python 3.11 or newer with venv, GNU make and GNU time, and the sign-off command `signoff`, which judges every figure against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.

@@ -1,5 +1,6 @@
 # Loop bench past its guard in CI
 
-- Seen: in the CI run of commit f8d9704 on 8 cores, the loop bench at fast had not finished after its 20-minute guard, so lock_settle, lock_tr_count, lock_tr_sign and model_agree gave no value there and the spec check ended in ERROR. At tt and slow the same bench finished in 18.5 and 18.8 minutes. Every operating point converged by source stepping.
-- Cause: run alone, the bench takes about 8 minutes a corner (476 s of ngspice CPU at fast, runs/loop.fast.txt), 148 s of it in each of the locked and stepped transistor runs. In CI those two runs took 7.5 to 8 and 6 minutes, because the flow bench's two threads now run beside eight simulations on the eight cores.
-- Fix: the flow bench runs on one thread, so CI puts nine threads on the eight cores in place of ten. The loop bench's guard stays at 20 minutes. A guard of 30 minutes was committed first (e3ea220) and taken back, because it eased a check rather than removing the load. No whole CI run was made with the one-thread flow, so whether the loop bench at fast now fits inside 20 minutes on this machine is not known.
+- Seen: in the CI run of commit f8d9704 on 8 cores, the loop bench at fast had not finished after its 20-minute guard, so lock_settle, lock_tr_count, lock_tr_sign and model_agree gave no value there and the spec check ended in ERROR. At tt and slow the same bench finished in 18.5 and 18.8 minutes. The landing CI of commit c0c84b5, with the flow on one thread, left no CPU time for the loop bench at any corner and ended in SIGNOFF FAIL on the spec check.
+- Cause: the locked and stepped transistor runs took 431 and 370 s of ngspice time at tt in that run, one after the other, and the settling run another 198 s. The machine was slower than on the day of the f26486b run: div4_tspc took 30 s alone on 2026-12-22 against 18 s a run in the f26486b CI, and eight copies of the iq deck side by side took only 5 % longer than one alone, so the extra time came from the machine and not from the other simulations. The one-thread flow did not change that.
+- Fix: the locked and stepped runs are independent, so benches/model.py now runs them side by side, one ngspice thread each, and donq/command.py takes each run's CPU from its own process. `signoff sim signoff/donq.toml loop --corner fast` on 2026-12-22, beside three helpers' simulations, took 14.1 minutes of wall time against the 20-minute guard, with 421.0 and 417.5 s for the two runs and 1260.2 s of CPU in all (schematic blocks, extracted core): settle_hold_cycles 116, tr_count_err 0, tr_phase_shrink_pct 69.93, step_agree_err_pct 3.84, power_mw 32.809. The guard stays at 20 minutes. A guard of 30 minutes was committed once (e3ea220) and taken back, because it eased a check rather than removing its cause.
+- Same fix elsewhere: the model bench's three cold starts are independent too and now run side by side (donq/coldstart.py), so the model bench at tt, the longest at 12.9 minutes in that CI run, leaves more room under its 16-minute guard.
