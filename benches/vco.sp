@@ -86,7 +86,7 @@ let fmax_band = unitvec(16)
 
 * TIME STEP
 * 100 steps a cycle of the band above, which is faster than the band being run, and 2.7 ps for
-* band 0.
+* band 0. benches/vco.py runs the bands in two halves and sets the second half's first step.
 let step_max = 2.7e-12
 
 let index = 0
@@ -162,146 +162,21 @@ foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
 end
 
 * POINTS
+* benches/vco.py reads these and works out every figure over both halves.
 let index = 0
 foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   foreach tag 0400 0550 0700 0850 1000 1150 1300
     let f_b{$band}_v{$tag} = freq[index]
-    print f_b{$band}_v{$tag}
+    let rem_b{$band}_v{$tag} = rem[index]
+    let tau_b{$band}_v{$tag} = tau[index]
+    print f_b{$band}_v{$tag} rem_b{$band}_v{$tag} tau_b{$band}_v{$tag}
     let index = index + 1
   end
 end
-
-* FIGURES
-* Grid points 1 to 5 are 0.55 to 1.15 V, the nominal lock window.
-let fmin = unitvec(16)
-let fmax = unitvec(16)
-let wmin = unitvec(16)
-let wmax = unitvec(16)
-let kmin = unitvec(16)
-let kmax = unitvec(16)
-let rising = 0
-let b = 0
-while b < 16
-  let base = 7*b
-  let fmin[b] = vecmin(freq[base,base+6])
-  let fmax[b] = vecmax(freq[base,base+6])
-  let wmin[b] = vecmin(freq[base+1,base+5])
-  let wmax[b] = vecmax(freq[base+1,base+5])
-  let slope = 1e3*(freq[base+2,base+5] - freq[base+1,base+4])/0.15
-  let kmin[b] = vecmin(slope)
-  let kmax[b] = vecmax(slope)
-  let steps = freq[base+1,base+6] - freq[base,base+5]
-  if vecmin(steps) > 0
-    let rising = rising + 1
-  end
-  let b = b + 1
-end
-let overlap = unitvec(15)
-let win_overlap = unitvec(15)
-let b = 0
-while b < 15
-  let narrow = min(fmax[b] - fmin[b], fmax[b+1] - fmin[b+1])
-  let overlap[b] = (fmax[b+1] - fmin[b])/narrow
-  let narrow = min(wmax[b] - wmin[b], wmax[b+1] - wmin[b+1])
-  let win_overlap[b] = (wmax[b+1] - wmin[b])/narrow
-  let b = b + 1
-end
-let f_low = vecmin(fmin)
-let f_high = vecmax(fmax)
-let overlap_min = vecmin(overlap)
-let f_low_win = vecmin(wmin)
-let f_high_win = vecmax(wmax)
-let win_overlap_min = vecmin(win_overlap)
-let settle_rem = vecmax(rem)
-let worst = 0
-let p = 0
-while p < 112
-  if rem[p] = settle_rem
-    let worst = p
-  end
-  let p = p + 1
-end
-let settle_tau = tau[worst]
-let f_low_ghz = f_low
-let f_high_ghz = f_high
-let overlap_min_frac = overlap_min
-let f_low_win_ghz = f_low_win
-let f_high_win_ghz = f_high_win
-let win_overlap_min_frac = win_overlap_min
-let rising_bands = rising
-let settle_rem_mhz = settle_rem
-let settle_tau_ns = settle_tau
-let iq_phase_deg = iq
-print f_low_ghz f_high_ghz overlap_min_frac f_low_win_ghz f_high_win_ghz win_overlap_min_frac
-print rising_bands settle_rem_mhz settle_tau_ns iq_phase_deg
-
-* ACCEPTED WINDOW
-* The logic compares vctrl with taps of a ladder across vdd, so the window that it accepts moves
-* with the supply. Each band is read at the grid points inside the window and at both ends,
-* which are interpolated between their neighbouring grid points. A window off the 0.4 to 1.3 V
-* grid prints no figure, so its rows fail.
 let window_low_v = window_low
 let window_high_v = window_high
-print window_low_v window_high_v
-let grid_low = 0.4
-let grid_step = 0.15
-if window_low >= grid_low & window_high <= 1.3 & window_low < window_high
-  let low_index = floor((window_low - grid_low)/grid_step)
-  let high_index = floor((window_high - grid_low)/grid_step)
-  if high_index > 5
-    let high_index = 5
-  end
-  let low_frac = (window_low - grid_low)/grid_step - low_index
-  let high_frac = (window_high - grid_low)/grid_step - high_index
-  let amin = unitvec(16)
-  let amax = unitvec(16)
-  let b = 0
-  while b < 16
-    let base = 7*b
-    let lower = base + low_index
-    let upper = base + high_index
-    let f_bottom = freq[lower] + low_frac*(freq[lower+1] - freq[lower])
-    let f_top = freq[upper] + high_frac*(freq[upper+1] - freq[upper])
-    let amin[b] = min(f_bottom, f_top)
-    let amax[b] = max(f_bottom, f_top)
-    let k = lower + 1
-    while k <= upper
-      let level = freq[k]
-      if level < amin[b]
-        let amin[b] = level
-      end
-      if level > amax[b]
-        let amax[b] = level
-      end
-      let k = k + 1
-    end
-    let b = b + 1
-  end
-  let acc_overlap = unitvec(15)
-  let b = 0
-  while b < 15
-    let narrow = min(amax[b] - amin[b], amax[b+1] - amin[b+1])
-    let acc_overlap[b] = (amax[b+1] - amin[b])/narrow
-    let b = b + 1
-  end
-  let f_low_acc_ghz = vecmin(amin)
-  let f_high_acc_ghz = vecmax(amax)
-  let acc_overlap_min_frac = vecmin(acc_overlap)
-  print f_low_acc_ghz f_high_acc_ghz acc_overlap_min_frac
-else
-  echo "accepted window off the vctrl grid"
-end
-
-let b = 0
-foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-  let fmin_b$band = fmin[b]
-  let fmax_b$band = fmax[b]
-  let kvco_min_b$band = kmin[b]
-  let kvco_max_b$band = kmax[b]
-  let settle_rem_b$band = vecmax(rem[7*b,7*b+6])
-  print fmin_b$band fmax_b$band kvco_min_b$band kvco_max_b$band settle_rem_b$band
-  let b = b + 1
-end
+let iq_phase_deg = iq
+print window_low_v window_high_v iq_phase_deg
 rusage totalcputime
 .endc
 

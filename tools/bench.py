@@ -55,8 +55,11 @@ def source_of(config, bench):
 
 
 def figures(folder):
+    # A command bench's figures are what the command printed; its decks' logs are its own business.
+    command = folder / "command.log"
+    logs = [command] if command.is_file() else sorted(folder.glob("*.log"))
     found = []
-    for log in sorted(folder.glob("*.log")):
+    for log in logs:
         for line in log.read_text(errors="replace").split("\n"):
             match = FIGURE.match(line)
             if match:
