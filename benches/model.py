@@ -557,7 +557,9 @@ vrstb rstb 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 50e-12:.4e} {vdd})
 .ic v(vctrl)={vpreset:.5f} v(xip.xlpf.zero)={vpreset:.5f}
 .ic v(xip.xpfd.uqb)={vdd} v(xip.xpfd.dqb)={vdd} v(xip.xdiv4.q1)=0 v(xip.xdiv4.q2)=0
 {KICK.format(node="xip.ip")}
-.options method=trap sparse itl1=500 gminsteps=0 itl4=40
+* Gmin stepping goes ahead of source stepping, as in tloop, whose first operating point failed
+* source stepping alone on changes of a few percent in unrelated devices.
+.options method=trap sparse itl1=500 itl4=40
 .control
 save {' '.join(saves)}
 {f"stop when v(fb_clk) > {0.85 * vdd:.3f}" if until_fb else ""}

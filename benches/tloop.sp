@@ -87,7 +87,10 @@ cw270 clk270 0 40f $ wire
 .ic v(xip.ip)=0.86 v(xip.in)=0.84 v(vctrl)={vpreset} v(xip.xlpf.zero)={vpreset}
 .ic v(xip.xpfd.uqb)={vdd} v(xip.xpfd.dqb)={vdd} v(xip.xdiv4.q1)=0 v(xip.xdiv4.q2)=0
 * A first step of 0.1 ps keeps the varactor model out of a Newton failure at the start.
-.options klu itl1=500 gminsteps=0 itl4=40
+* Gmin stepping goes ahead of source stepping. With source stepping alone the first operating
+* point failed on changes of a few percent in unrelated devices, and ngspice's transient
+* operating point then ran for tens of minutes.
+.options klu itl1=500 itl4=40
 
 .control
 set filetype=binary

@@ -505,19 +505,24 @@ so the three cases at ss and -40 C below had not been run before.
        input transmission gate, whose PMOS threshold is highest there, so fb_clk never rises
        (crossing-div8_static.md).
      - Blocks lock at ss, -40 C
-     - Open. Keepers at L = 2 um divided at every crossing, but together with entry 39 they
-       made the whole IP's operating point fail source stepping in tloop, and the model's
-       filter deck hung at fast under the pump_mirror fault, so they were withdrawn. Listed
-       on signoff/pending.
-     - div8_static bench at ss_cold (runs/crossings.md), CI of f8d9704
+     - Closed. Each master keeper is now a clocked (C2MOS) inverter that is off while its
+       input gate is open (attempt 2), so the gate never fights it. Attempt 1 (keepers at
+       L = 2 um) divided too but was withdrawn for the whole IP's operating point, and
+       attempt 3 (a wider input PMOS) failed tloop's source stepping. The divider draws 3 to
+       13 uW less and its reset recovery grows by 7.5 to 22.5 ps.
+     - div8_first_period_cold (slow at -40 C, 9.99964 ns) in CI, div8_static bench at every
+       crossing (runs/crossings.md)
    * - 39
      - At ss and -40 C the pfd does not re-arm. The arming node stops at 0.62 V because xupi
        loses to the keeper xukn (crossing-pfd.md). At fast the same fight left up unarmed
        1.2 ns after a reset, which no row caught.
      - Blocks lock at ss, -40 C
-     - Open. xukn and xdkn at L = 4 um re-armed the detector at every crossing (gain_20 1.25
-       at ss and -40 C) and were withdrawn with entry 38. Listed on signoff/pending.
-     - pfd bench at ss_cold (runs/crossings.md), CI of f8d9704
+     - Closed. Each arming keeper's pull-down is in series with an NMOS gated by its own
+       side's input, so it lets go while xupi or xdpi re-arms (attempt 2). At fast the up
+       share in the frequency-error case is 44.2 % against 26.7 % before, and the detector
+       draws 4 to 36 uW less. Attempt 1 (L = 4 um) was withdrawn with entry 38's, and
+       attempt 3 (a wider arming PMOS) hung the model's filter deck at fast.
+     - pfd_rearm_cold (slow at -40 C) in CI, pfd bench at every crossing (runs/crossings.md)
    * - 40
      - At ss and -40 C the low monitor comparator needs 13.5 to 15.2 ns to decide at the vlo
        tap, while vctrl_check read it one reference cycle after mon_clk rose. A false too_low

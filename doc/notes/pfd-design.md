@@ -14,7 +14,7 @@ pfd is a tristate detector built from two transistor-level edge flops and a shar
 
 Each side has three parts. The arming latch and state node are identical on both sides, and the output drivers differ in their sizes.
 
-- Arming latch (ua, da). It is high while the side waits for an edge. The shared reset pulls it low, and it re-arms only once its input is low again, so an input that is still high after a reset cannot set the side twice. It holds itself through a sense inverter and a weak long-channel pair. An earlier keeper that used the input and the state node dipped on every edge (pfd-arming-node-dip.md).
+- Arming latch (ua, da). It is high while the side waits for an edge. The shared reset pulls it low, and it re-arms only once its input is low again, so an input that is still high after a reset cannot set the side twice. It holds itself through a sense inverter and a weak long-channel pair, whose pull-down is in series with an NMOS gated by the side's own input, so the keeper lets go while the input is low and the arming PMOS re-arms without a fight (crossing-pfd.md). An earlier keeper that used the input and the state node dipped on every edge (pfd-arming-node-dip.md).
 - State node (uqb, dqb). It falls through a 4.1 um NMOS pair when the input rises on an armed side and rises through a 6 um PMOS when the reset disarms it. A small pair fed back from the buffered state holds it while the input is low.
 - Output drivers. up and dn come from the state node through three inverters. upb and dnb come from it through an always-on transmission gate, which stands in for an inverter's delay, and two inverters, so every output has a driver of its own.
 
