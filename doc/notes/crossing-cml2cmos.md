@@ -98,6 +98,8 @@ The runs/cml2cmos.{tt,slow,fast}.txt records and runs/crossings.md were made aga
 | Delay, buffer crossing to clk0 | 139.8 ps | 171.0 ps | 109.4 ps | 183.3 ps | 131.8 ps | 167.1 ps | 113.6 ps |
 | Power | 1.64 mW | 1.42 mW | 1.92 mW | 1.19 mW | 1.78 mW | 1.42 mW | 1.91 mW |
 
+A scratch run of the qbuf bench at fast with attempt 3 and the deck's gmin stepping allowed (`signoff sim signoff/donq.toml qbuf --corner fast --samples 0` in a scratch clone, stopped after 3 minutes) found the first operating point by true gmin stepping, but the second failed dynamic gmin, true gmin and source stepping in turn and went into the transient operating point. Gmin stepping, which rescued tloop (tloop-keeper-operating-point.md), does not rescue this deck.
+
 ## Where this leaves the case
 
 The case stays open. The best figures at ss_cold came from attempt 2: every code has an edge in the cml2cmos bench (14.6 % at code 0 to 53.7 % at code 63), and the duty bench trims the four phases to 50.17 to 50.29 % at codes 51 and 52. Attempt 1 keeps an edge at code 0 as well (6.5 %) and trims to 50.22 to 50.56 % at codes 59 and 60.
