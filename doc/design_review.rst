@@ -550,3 +550,44 @@ so the three cases at ss and -40 C below had not been run before.
      - Thin margin, no row missed
      - None.
      - core bench at ss_rc_low (runs/crossings.md)
+
+CI run time
+-----------
+
+The CI runs after the crossings ran longer than the budget that the specification sets (30
+minutes on 8 cores, 240 CPU-minutes), and two of them failed on time-outs rather than on a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - The loop bench ran its locked and stepped transistor runs one after the other, about
+       7 minutes each at fast on 2026-12-22, so it came within a few minutes of its 20-minute
+       guard and went past it at fast in CI on f8d9704 and, by its missing CPU records, at
+       every corner in the landing CI of c0c84b5. The vco bench (18.6 minutes at slow) and the
+       model bench at tt (12.9 of 16 minutes) were close to theirs too
+       (loopbench-ci-guard.md).
+     - CI fails with no row missed
+     - The independent runs go side by side, one ngspice thread each: the loop bench's two
+       transistor runs, the model bench's three cold starts, and the vco bench's two halves of
+       the bands. The guards are unchanged.
+     - loop at fast (14.1 minutes), model at tt (9.7) and vco at tt (7.9) alone; CI of
+       COMMIT
+   * - 44
+     - CI used 340.8 CPU-minutes on f8d9704 and 358.9 in the landing CI of c0c84b5 against
+       240, where f26486b had used 194.8. The benches themselves changed little. The machine
+       was slower: div4_tspc took 30 s alone against 18 s a run in the f26486b CI, and eight
+       copies of the iq deck side by side took only 5 % longer than one.
+     - Over the CI budget; on 2 cores over two hours
+     - The flow bench's own CPU (843.6 s on one thread) is printed apart, since it simulates
+       nothing. The pump_mirror fault is judged on jitter, whose row is set at tt alone, so it
+       runs the model bench once in place of three times (jitter 1.853 ps against 1.5 under
+       the fault at tt in the f8d9704 run). tloop runs 0.85 us in place of 1 us, which keeps
+       44 held cycles against the 30 of lock_tt. The rest depends on the machine.
+     - CI of COMMIT

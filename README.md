@@ -115,7 +115,7 @@ Every leaf block is hand-written transistors, the logic is synthesisable SystemV
 
 - Missed: quad_err at slow, 6.04 degrees on the extracted core (5.22 on the schematic), from device mismatch in the converters (doc/notes/qbuf-converter-mismatch.md, attempts A to D). A converter with twice the input devices met it in scratch runs but stopped the operating point of several decks at fast (doc/notes/cml2cmos-widened-operating-point.md, cml2cmos-dc-latch.md). quad_err_stretch is missed at every corner.
 - Missed on the extracted core: win_overlap at fast (0.098 against 0.15, after three attempts) and win_high_layout at slow (3.219 GHz against the 3.30 GHz that budgeted the schematic for the wiring). band_overlap, band_low, band_high, win_low and win_high hold at every corner.
-- Corner crossings (runs/crossings.md, schematic except the core, not part of CI): at ss, 1.71 V and -40 C the divider stops, the detector does not re-arm, the converters can't trim the duty to 50 % and the low vctrl monitor was read before it had decided. The monitor is now read two cycles after its clock, and the row monitor_decision judges the slow corner at -40 C in CI. Lengthened keepers mended the divider and the detector at the crossing but made the whole IP's operating point fragile in CI, so they were withdrawn; those two cases and the converters' are on the pending list (doc/notes/crossing-*.md). Every block holds its rows at the other three crossings.
+- Corner crossings (runs/crossings.md, schematic except the core, not part of CI): at ss, 1.71 V and -40 C the divider stopped, the detector did not re-arm, the converters can't trim the duty to 50 % and the low vctrl monitor was read before it had decided. The divider's master keepers are now clocked and the detector's arming keepers let go while their input is low, so both hold at every crossing, and the rows div8_first_period_cold, pfd_rearm_cold and monitor_decision judge the slow corner at -40 C in CI. The converters' case is on the pending list after three attempts: lvt input NMOS trimmed the duty at the crossing but stalled the operating point of the qbuf deck at fast (doc/notes/crossing-cml2cmos.md). Every block holds its rows at the other three crossings.
 - quad_err, win_overlap and win_high_layout are on the pending list as out of reach, each with three recorded attempts and its best figure.
 - signoff/qvco_core.toml ends with SIGNOFF OPEN: DRC is open on one rule, licon.16, which Magic's full rules mark on every varactor gate and on a lone varactor from the kit's own generator too. The KLayout deck is clean, and LVS, PEX, core_coverage and the gate_contact fault pass.
 - Known weaknesses, each in doc/design_review.rst with its reason and run: the divider runs free from start-up, C2 is 1.4 to 1.8 pF with the varactor load against 0.9 pF planned, the converters' trim step is 0.40 % at slow, tloop holds 875 kit devices, and the generic res_high_po model is noiseless. vctrl_ref's window scales with vdd, so the rows win_low_accepted and win_high_accepted judge coverage inside the window that the logic accepts at each corner.
