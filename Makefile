@@ -96,10 +96,14 @@ datasheet: venv
 # SIGN-OFF
 # Every configuration in signoff/ is run. The CPU time of each run,
 # simulations included, goes to build/signoff.NAME.cpu.
+# The vco, loop and model benches run two or three simulations side by side, so signoff gets
+# three quarters of the cores. On all of them the model bench at tt ran past its guard.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$((n * 3 / 4)); [ $$j -lt 2 ] && j=2; echo $$j)
+
 check: build layout test
 	cat signoff/pending
 	status=0; for config in $(CONFIGS); do \
-	  /usr/bin/time -f '%U %S %e' -o build/signoff.$$(basename $$config .toml).cpu signoff run $$config || status=1; \
+	  /usr/bin/time -f '%U %S %e' -o build/signoff.$$(basename $$config .toml).cpu signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; exit $$status
 
 clean:

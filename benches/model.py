@@ -1,7 +1,6 @@
 import json
 import os
 import re
-import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -707,49 +706,55 @@ def run_model(sim, out):
                                div_delay=float(delay)).splitlines():
         out.comment("  " + line)
 
-    # COLD START
-    # A cold start of the fitted model with the logic of rtl/ through d_cosim, at 95.3 MHz,
-    # 100 MHz and a band boundary. A start that ends in cal_fail prints no lock time, and the
-    # bench fails at the end.
-    starts = {}
-    if duty is None:
-        backward.append("cold start: the converters gave too few switching trim codes for a duty line, so no cold start was run")
-    plant = None if duty is None else {
-        "vdd": vdd,
-        "bands": {band: list(zip(table.vctrl, table.frequency)) for band, table in tables.items()},
-        "pump_current": [pump.model.current * pump.scale(code) for code in range(4)],
-        "pump_boost": pump.model.boost,
-        "pump_tau": pump.model.tau,
-        "vctrl_load": filt.others + tables[noise_band].load_at(noise_vctrl),
-        "div_delay": float(delay),
-        "duty": {"at_zero": duty.at_zero, "step": duty.step},
-    }
-    try:
-        if plant is not None:
-            (sim.corner.folder / "coldstart").mkdir(exist_ok=True)
-            (sim.corner.folder / "coldstart/plant.json").write_text(json.dumps(
-                {**plant, "source": f"model bench at {sim.corner.name}"}, indent=1, default=float) + "\n")
-            starts = lock_times(sim.corner.header, sim.corner.netlist, sim.corner.folder / "coldstart", plant,
-                                osdi=sim.corner.osdi)
-    except ColdStartError as error:
-        starts = error.results or {}
-        backward.append(f"cold start: {error}")
-    if starts:
-        first = next(iter(starts.values()))
-        out.comment(f"cold start: vctrl_ref holds {first['hold_v']:.4f} V with taps at {first['vlo_v']:.4f} and "
-                    f"{first['vhi_v']:.4f} V (schematic), iq_q {first['iq']} from the model's phases")
-    for figures in starts.values():
-        out.comment(f"cold start at {figures['fref_mhz']:.4f} MHz: band {figures['band']}, vctrl {figures['vctrl_v']:.4f} V, "
-                    f"{figures['restarts']} restarts, phase criterion from {figures['phase_lock_us']:.3f} us, "
-                    f"lock with cal_done from {figures['lock_bit_us']:.3f} us, {figures['held_cycles']} cycles held, "
-                    f"trims {figures['trims']} (model, logic from rtl/)")
-        out.figure("lock_time_us", figures["lock_time_us"], 3)
-        out.figure("lock_bit_early", figures["lock_bit_early"], 0)
-        sim.cpu[f"coldstart {figures['fref_mhz']:.1f}"] = figures["cpu_s"]
+    # The noise budget at tt runs beside the cold starts, since neither needs the other.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        budget = pool.submit(noise_budget, sim, pump, noise_code, filt, tables[noise_band], noise_vctrl) \
+            if sim.corner.name == "tt" else None
+
+        # COLD START
+        # A cold start of the fitted model with the logic of rtl/ through d_cosim, at 95.3 MHz,
+        # 100 MHz and a band boundary. A start that ends in cal_fail prints no lock time, and the
+        # bench fails at the end.
+        starts = {}
+        if duty is None:
+            backward.append("cold start: the converters gave too few switching trim codes for a duty line, so no cold start was run")
+        plant = None if duty is None else {
+            "vdd": vdd,
+            "bands": {band: list(zip(table.vctrl, table.frequency)) for band, table in tables.items()},
+            "pump_current": [pump.model.current * pump.scale(code) for code in range(4)],
+            "pump_boost": pump.model.boost,
+            "pump_tau": pump.model.tau,
+            "vctrl_load": filt.others + tables[noise_band].load_at(noise_vctrl),
+            "div_delay": float(delay),
+            "duty": {"at_zero": duty.at_zero, "step": duty.step},
+        }
+        try:
+            if plant is not None:
+                (sim.corner.folder / "coldstart").mkdir(exist_ok=True)
+                (sim.corner.folder / "coldstart/plant.json").write_text(json.dumps(
+                    {**plant, "source": f"model bench at {sim.corner.name}"}, indent=1, default=float) + "\n")
+                starts = lock_times(sim.corner.header, sim.corner.netlist, sim.corner.folder / "coldstart", plant,
+                                    osdi=sim.corner.osdi)
+        except ColdStartError as error:
+            starts = error.results or {}
+            backward.append(f"cold start: {error}")
+        if starts:
+            first = next(iter(starts.values()))
+            out.comment(f"cold start: vctrl_ref holds {first['hold_v']:.4f} V with taps at {first['vlo_v']:.4f} and "
+                        f"{first['vhi_v']:.4f} V (schematic), iq_q {first['iq']} from the model's phases")
+        for figures in starts.values():
+            out.comment(f"cold start at {figures['fref_mhz']:.4f} MHz: band {figures['band']}, vctrl {figures['vctrl_v']:.4f} V, "
+                        f"{figures['restarts']} restarts, phase criterion from {figures['phase_lock_us']:.3f} us, "
+                        f"lock with cal_done from {figures['lock_bit_us']:.3f} us, {figures['held_cycles']} cycles held, "
+                        f"trims {figures['trims']} (model, logic from rtl/)")
+            out.figure("lock_time_us", figures["lock_time_us"], 3)
+            out.figure("lock_bit_early", figures["lock_bit_early"], 0)
+            sim.cpu[f"coldstart {figures['fref_mhz']:.1f}"] = figures["cpu_s"]
+
 
     # JITTER
-    if sim.corner.name == "tt":
-        jitter(sim, out, pump, noise_code, filt, tables[noise_band], noise_vctrl)
+    if budget is not None:
+        report_jitter(out, budget.result())
 
     if backward:
         raise BenchError("; ".join(backward))
@@ -801,7 +806,7 @@ def report_filter(out, filt):
                 f"other load on vctrl {filt.others * 1e15:.1f} fF (small-signal, pump output {filt.pump * 1e15:.1f} fF)")
 
 
-def jitter(sim, out, pump, code, filt, table, vctrl):
+def noise_budget(sim, pump, code, filt, table, vctrl):
     try:
         from donq.noise import estimate
     except ImportError as error:
@@ -812,18 +817,20 @@ def jitter(sim, out, pump, code, filt, table, vctrl):
     settings = dict(icp=icp, gain=pump.effective(code) / icp, r=filt.r, c1=filt.c1, c2=c2, n=N, kvco=kvco, fref=FREF_NOISE)
     folder = sim.corner.folder / "noise"
     folder.mkdir(exist_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         result = estimate(sim.corner.header, sim.corner.netlist, folder, settings)
-        value = float(result["jitter_ps"])
+        float(result["jitter_ps"])
     except Exception as error:
         raise BenchError(f"the noise budget failed: {type(error).__name__}: {error}") from None
-    finally:
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        sim.cpu["noise"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    with sim._lock:
+        sim.cpu["noise"] = float(result.get("cpu_s", 0.0))
+    return result
+
+
+def report_jitter(out, result):
     out.comment("jitter estimate from simulated sensitivities and device noise, not from a noiseless transient: "
                 + ", ".join(f"{name} {value:.3f} ps" for name, value in result.get("jitter_by_source_ps", {}).items()))
-    out.figure("jitter_ps", value, 3)
+    out.figure("jitter_ps", float(result["jitter_ps"]), 3)
 
 
 def measure_divider_and_duty(sim, band, vctrl):

@@ -574,11 +574,16 @@ minutes on 8 cores, 240 CPU-minutes), and two of them failed on time-outs rather
        model bench at tt (12.9 of 16 minutes) were close to theirs too
        (loopbench-ci-guard.md).
      - CI fails with no row missed
-     - The independent runs go side by side, one ngspice thread each: the loop bench's two
-       transistor runs, the model bench's three cold starts, and the vco bench's two halves of
-       the bands. The guards are unchanged.
-     - loop at fast (14.1 minutes), model at tt (9.7) and vco at tt (7.9) alone; CI of
-       COMMIT
+     - Open. The independent runs go side by side, one ngspice thread each: the loop bench's
+       two transistor runs, the model bench's three cold starts and its noise budget at tt,
+       and the vco bench's two halves of the bands. The guards are unchanged. In the CI run of
+       d301f2c the loop and vco benches finished at every corner (loop at fast in 17.5
+       minutes, vco in 13.4), but the model bench at tt ran past its 16 minutes, because
+       signoff's eight jobs and the benches' own extra simulations shared eight cores. The
+       noise budget now runs beside the cold starts and signoff gets three quarters of the
+       cores (Makefile); no whole CI run has been made with that yet.
+     - loop at fast (14.1 minutes), model at tt (5.8 with the noise budget beside the cold
+       starts) and vco at tt (7.9) alone; CI of d301f2c; release run of 77710b4
    * - 44
      - CI used 340.8 CPU-minutes on f8d9704 and 358.9 in the landing CI of c0c84b5 against
        240, where f26486b had used 194.8. The benches themselves changed little. The machine
@@ -589,5 +594,8 @@ minutes on 8 cores, 240 CPU-minutes), and two of them failed on time-outs rather
        nothing. The pump_mirror fault is judged on jitter, whose row is set at tt alone, so it
        runs the model bench once in place of three times (jitter 1.853 ps against 1.5 under
        the fault at tt in the f8d9704 run). tloop runs 0.85 us in place of 1 us, which keeps
-       44 held cycles against the 30 of lock_tt. The rest depends on the machine.
-     - CI of COMMIT
+       43 held cycles against the 30 of lock_tt. Open: the CI run of d301f2c still used
+       347.0 CPU-minutes of simulation (360.5 with the flow) and 67 minutes, and the release
+       run 338.3 CPU-minutes, so the budget holds only on a machine about 1.5 times faster
+       than this one was on 2026-12-22.
+     - CI of d301f2c (runs/cpu.ci.txt), release run of 77710b4

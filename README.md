@@ -16,7 +16,7 @@ donq is a 3.2 GHz four-phase clock PLL for the quarter-rate transmitter of a 12.
 
 ## Results
 
-Every figure below is from a run recorded in runs/. "Extracted" means that the bench held the drawn oscillator core as extracted by Magic (capacitance only, layout/qvco_core.tcl), with the other blocks as hand-written netlists with estimated wire loads. "Schematic" means hand-written netlists only. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. The table's figures come from the sign-off runs of CI on a clean clone of commit f26486b, recorded in runs/signoff.ci.txt (every item of both configurations) and runs/cpu.ci.txt (194.8 CPU-minutes of simulation, 56 min 47 s on 8 cores). The landing CI of commit a184edc passed. Later changes (the monitor read two cycles after its clock, the flow bench, the accepted-window rows, and keepers of div8_static and pfd since withdrawn) were run in CI on commit f8d9704, which exited 1 after 85 minutes and 340.8 CPU-minutes: the loop bench at fast ran past its 20-minute guard, and under the pump_mirror fault the model bench at fast ran past its own, most likely from the keepers (doc/notes/loopbench-ci-guard.md, crossing-pfd.md). Every other row of its spec check met its limit or its pending row. The keepers are withdrawn and the flow bench now runs on one thread, and a whole CI run on that state is still to come. The column "before extraction" gives the same figure on the schematic core, from the CI run of commit 7044ad1 (runs/signoff.schematic.csv).
+Every figure below is from a run recorded in runs/. "Extracted" means that the bench held the drawn oscillator core as extracted by Magic (capacitance only, layout/qvco_core.tcl), with the other blocks as hand-written netlists with estimated wire loads. "Schematic" means hand-written netlists only. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. The table's figures come from `signoff run --release` of both configurations on a clean clone of commit 77710b4 (runs/signoff.release.record.txt, every item, and runs/signoff.release.txt, the verdicts), whose netlists, benches and configurations the CI run of commit d301f2c repeated. That CI run (runs/signoff.ci.txt, runs/cpu.ci.txt) gave every one of the same values, except the model bench at tt, which ran past its 16-minute guard, so it printed no loop_bw, loop_peaking, lock_time, jitter or lock_bit_first and exited 1 after 66 min 48 s and 360.5 CPU-minutes (347.0 of simulation). The model bench now runs its noise budget beside its cold starts and signoff gets three quarters of the cores; alone, the model bench at tt then took 5.8 minutes with the same figures, but no whole CI run has been made with that change. The column "before extraction" gives the same figure on the schematic core, from the CI run of commit 7044ad1 (runs/signoff.schematic.csv).
 
 | Figure (row) | tt | slow | fast | Before extraction, tt / slow / fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
@@ -30,31 +30,31 @@ Every figure below is from a run recorded in runs/. "Extracted" means that the b
 | settle_rem_mhz (vco_settled) | 0.547 | 0.611 | 0.703 | 0.354 / 0.514 / 0.182 | at most 1 | runs/vco.*.txt | extracted |
 | coverage_margin_mhz, the core alone (core_coverage, signoff/qvco_core.toml) | 162.0 | 18.6 | 21.9 | 178.7 / 131.0 / 21.4 | at least 0 | runs/core.*.txt | extracted |
 | local Kvco over all bands and the window, MHz/V | 52.6 to 97.1 | 48.5 to 97.0 | 41.7 to 90.7 | 61.5 to 112.7 / 62.9 to 119.7 / 60.7 to 122.3 | | runs/vco.*.txt | extracted |
-| bw_mhz at every lock-point extreme (loop_bw) | 2.093 to 3.985 | 2.284 to 3.143 | 2.196 to 3.615 | 2.055 to 3.124 / 2.783 to 3.570 / 1.850 to 2.877 | 1.5 to 4.5 | runs/signoff.ci.txt | model fitted to the extracted core |
-| peaking_db, worst (loop_peaking) | 0.995 | 0.731 | 1.281 | 0.939 / 0.685 / 1.342 | under 2 | runs/signoff.ci.txt | model |
-| lock_time_us, worst of 95.3 MHz, 100 MHz and a band boundary (lock_time) | 22.778 | 22.778 | 22.191 | 22.778 / 22.778 / 22.283 | at most 40 | runs/signoff.ci.txt | model |
-| lock_bit_early (lock_bit_first) | 0 | 0 | 0 | 0 / 0 / 0 | 0 | runs/signoff.ci.txt | model |
-| jitter_ps, 10 kHz to 40 MHz (jitter) | 0.909 | | | 0.323 | at most 1.5 (stretch 1.2) | runs/signoff.ci.txt | estimate from the extracted core |
-| settle_hold_cycles (lock_settle) | 104 | 132 | 116 | 104 / 134 / 70 | at least 30 | runs/signoff.ci.txt | model and extracted |
-| tr_count_err (lock_tr_count) | 0 | 0 | 0 | 0 / 0 / 0 | 0 | runs/signoff.ci.txt | extracted |
-| tr_phase_shrink_pct (lock_tr_sign) | 47.54 | 59.46 | 69.93 | 53.36 / 66.57 / 47.69 | at least 5 | runs/signoff.ci.txt | extracted |
-| step_agree_err_pct (model_agree) | 4.38 | 0.52 | 3.84 | 2.57 / 3.33 / 0.39 | at most 20 | runs/signoff.ci.txt | model against extracted |
-| power_mw, whole deck with the phase loads (power) | 25.83 | 20.63 | 32.81 | 25.82 / 20.63 / 32.46 | at most 50 | runs/signoff.ci.txt | extracted |
-| hold_cycles, all-transistor loop at 96 MHz in band 8 (lock_tt) | 58 | | | 72 (97.5 MHz, band 8) | at least 30 | runs/signoff.ci.txt | extracted |
-| quad_err_deg, eight seeds (quad_err) | 4.72 | 6.04, missed | 3.13 | 4.35 / 5.22 / 3.37 | at most 5 (stretch 3) | runs/signoff.ci.txt | extracted |
-| duty_trim_pct, eight seeds, four phases (duty_trimmed) | 49.53 to 50.52 | 49.35 to 50.46 | 49.67 to 50.70 | 49.64 to 50.64 / 49.35 to 50.47 / 49.71 to 50.62 | 49 to 51 | runs/signoff.ci.txt | extracted |
-| duty_raw_pct (duty_untrimmed, printed) | 47.38 to 52.36 | 40.75 to 51.29 | 48.65 to 51.71 | 47.41 to 52.24 / 40.80 to 51.31 / 48.58 to 51.48 | | runs/signoff.ci.txt | extracted |
-| wrong_order_starts (iq_order) | 0 | 0 | 0 | 0 / 0 / 0 | 0 | runs/signoff.ci.txt | extracted |
-| ref_spur_dbc (spur) | -91.4 | -89.9 | -93.2 | -89.4 / -87.7 / -90.3 | at most -42 | runs/signoff.ci.txt | extracted |
-| logic testbench failures, unknown outputs after reset (logic_bench, logic_reset) | 0, 0 | | | 0, 0 | 0, 0 | runs/signoff.ci.txt | model |
+| bw_mhz at every lock-point extreme (loop_bw) | 2.106 to 4.004 | 2.301 to 3.164 | 2.204 to 3.627 | 2.055 to 3.124 / 2.783 to 3.570 / 1.850 to 2.877 | 1.5 to 4.5 | runs/signoff.release.record.txt | model fitted to the extracted core |
+| peaking_db, worst (loop_peaking) | 0.999 | 0.728 | 1.278 | 0.939 / 0.685 / 1.342 | under 2 | runs/signoff.release.record.txt | model |
+| lock_time_us, worst of 95.3 MHz, 100 MHz and a band boundary (lock_time) | 22.789 | 22.789 | 22.202 | 22.778 / 22.778 / 22.283 | at most 40 | runs/signoff.release.record.txt | model |
+| lock_bit_early (lock_bit_first) | 0 | 0 | 0 | 0 / 0 / 0 | 0 | runs/signoff.release.record.txt | model |
+| jitter_ps, 10 kHz to 40 MHz (jitter) | 0.906 | | | 0.323 | at most 1.5 (stretch 1.2) | runs/signoff.release.record.txt | estimate from the extracted core |
+| settle_hold_cycles (lock_settle) | 105 | 132 | 116 | 104 / 134 / 70 | at least 30 | runs/signoff.release.record.txt | model and extracted |
+| tr_count_err (lock_tr_count) | 0 | 0 | 0 | 0 / 0 / 0 | 0 | runs/signoff.release.record.txt | extracted |
+| tr_phase_shrink_pct (lock_tr_sign) | 48.09 | 59.94 | 70.41 | 53.36 / 66.57 / 47.69 | at least 5 | runs/signoff.release.record.txt | extracted |
+| step_agree_err_pct (model_agree) | 3.95 | 0.42 | 3.50 | 2.57 / 3.33 / 0.39 | at most 20 | runs/signoff.release.record.txt | model against extracted |
+| power_mw, whole deck with the phase loads (power) | 25.81 | 20.62 | 32.76 | 25.82 / 20.63 / 32.46 | at most 50 | runs/signoff.release.record.txt | extracted |
+| hold_cycles, all-transistor loop at 96 MHz in band 8, 0.85 us run (lock_tt) | 43 | | | 72 (97.5 MHz, band 8) | at least 30 | runs/signoff.release.record.txt | extracted |
+| quad_err_deg, eight seeds (quad_err) | 4.72 | 6.04, missed | 3.13 | 4.35 / 5.22 / 3.37 | at most 5 (stretch 3) | runs/signoff.release.record.txt | extracted |
+| duty_trim_pct, eight seeds, four phases (duty_trimmed) | 49.53 to 50.52 | 49.35 to 50.46 | 49.67 to 50.70 | 49.64 to 50.64 / 49.35 to 50.47 / 49.71 to 50.62 | 49 to 51 | runs/signoff.release.record.txt | extracted |
+| duty_raw_pct (duty_untrimmed, printed) | 47.38 to 52.36 | 40.75 to 51.29 | 48.65 to 51.71 | 47.41 to 52.24 / 40.80 to 51.31 / 48.58 to 51.48 | | runs/signoff.release.record.txt | extracted |
+| wrong_order_starts (iq_order) | 0 | 0 | 0 | 0 / 0 / 0 | 0 | runs/signoff.release.record.txt | extracted |
+| ref_spur_dbc (spur) | -91.4 | -89.9 | -93.8 | -89.4 / -87.7 / -90.3 | at most -42 | runs/signoff.release.record.txt | extracted |
+| logic testbench failures, unknown outputs after reset (logic_bench, logic_reset) | 0, 0 | | | 0, 0 | 0, 0 | runs/signoff.release.record.txt | model |
 | pump up/down mismatch, worst code and output level (cp_match) | 1.01 % | 1.24 % | 1.30 % | same | at most 3 % | runs/cp.*.txt | schematic |
 | duty comparator offset, mean plus and minus 3 sigma of eight seeds (duty_comparator_offset) | -4.93 to 4.66 mV | | | same | within 6.3 mV | runs/strongarm.tt.txt | schematic |
 
-The drawn core is 140.4 by 170.7 um (23966 um2) and carries 981 fF of wiring capacitance, of which 62 to 69 fF sits on each tank node; I and Q differ by 0.16 fF on ip against qp and 0.28 fF on in against qn (runs/layout.qvco_core.md). The wiring lowered the window's top by about 10 % and its bottom by 5 %, against the 1 to 3 % planned, so the fixed tank capacitor went from 132 to 95 fF and the lower bank bits were enlarged (doc/notes/qvco_core-extracted-recentre.md). The VCO share of the jitter estimate rose from 0.200 to 0.876 ps. The extracted core's bias resistors simulate with the kit's fixed-width res_high_po_0p35 model, which has thermal noise, while the schematic's generic res_high_po model is noiseless; that is the likely cause, but no run has swapped the model to show it (signoff/pending, res_noise_model).
+The drawn core is 140.4 by 170.7 um (23966 um2) and carries 981 fF of wiring capacitance, of which 62 to 69 fF sits on each tank node; I and Q differ by 0.16 fF on ip against qp and 0.28 fF on in against qn (runs/layout.qvco_core.md). The wiring lowered the window's top by about 10 % and its bottom by 5 %, against the 1 to 3 % planned, so the fixed tank capacitor went from 132 to 95 fF and the lower bank bits were enlarged (doc/notes/qvco_core-extracted-recentre.md). The VCO share of the jitter estimate rose from 0.200 to 0.873 ps. The extracted core's bias resistors simulate with the kit's fixed-width res_high_po_0p35 model, which has thermal noise, while the schematic's generic res_high_po model is noiseless; that is the likely cause, but no run has swapped the model to show it (doc/design_review.rst).
 
 ![Layout of qvco_core, drawn by tools/layout_png.py from the GDS of make layout](doc/layout.png)
 
-The jitter estimate splits into 0.876 ps from the VCO, 0.056 ps from the varactor bias, 0.181 ps from the pump and filter and 0.154 ps from the reference (runs/signoff.ci.txt, model bench at tt on the extracted core); `make noise` draws the budget by source.
+The jitter estimate splits into 0.873 ps from the VCO, 0.056 ps from the varactor bias, 0.180 ps from the pump and filter and 0.155 ps from the reference (the model bench at tt in the release run of 77710b4, on the extracted core; runs/signoff.release.record.txt holds the total); `make noise` draws the budget by source.
 
 ![Tuning curves of the 16 bands at tt, from the vco bench (schematic, before extraction; not redrawn for the extracted core)](doc/tuning_curves.png)
 
@@ -66,7 +66,7 @@ The first two plots are drawn by tools/plots.py (`make plots`), the third by too
 
 ### Logic through the stock flow
 
-`make flow` (flow/run.sh) takes rtl/ through the stock OpenROAD flow on sky130hd with ref_clk at 100 MHz, fb_clk at 120 MHz, a 5 % derate early and late, and the flow repairing at slow and fast. Each corner is then timed alone in OpenSTA on the routed database with the flow's OpenRCX parasitics, the only extraction rules of the platform. Slow is ss at 100 C and 1.60 V, because the installed Liberty has no 125 C view. Yosys maps the logic to 1357 cells of 14166 um2, of which 271 are registers, and the routed block fills a die 198.2 um square at 40 % utilisation. The figures below come from a run of the flow bench's command (`flow/run.sh 2`) on the working tree of commit a184edc with vctrl_check reading the monitor two cycles after mon_clk rises, which took 17 CPU-minutes and 11 minutes on two threads. The CI bench runs it on one thread (`flow/run.sh 1`), and `make flow` on two.
+`make flow` (flow/run.sh) takes rtl/ through the stock OpenROAD flow on sky130hd with ref_clk at 100 MHz, fb_clk at 120 MHz, a 5 % derate early and late, and the flow repairing at slow and fast. Each corner is then timed alone in OpenSTA on the routed database with the flow's OpenRCX parasitics, the only extraction rules of the platform. Slow is ss at 100 C and 1.60 V, because the installed Liberty has no 125 C view. Yosys maps the logic to 1357 cells of 14166 um2, of which 271 are registers, and the routed block fills a die 198.2 um square at 40 % utilisation. The figures below come from the flow bench of the CI run above (`flow/run.sh 1`, 13.5 CPU-minutes on one thread), and `make flow` runs the same script on two threads.
 
 | Figure (row) | Value | Limit |
 |---|---|---|
@@ -111,7 +111,7 @@ The project needs ngspice 45, OpenVAF, Verilator 5, Icarus Verilog, Magic 8.3 wi
 
 ## Status
 
-Every leaf block is hand-written transistors, the logic is synthesisable SystemVerilog, and the loop is judged at tt, slow and fast by the fitted model, the transistor loop bench and the block benches. The oscillator core is drawn and every bench that holds it simulates its extraction. `signoff run signoff/qvco_core.toml` ends with SIGNOFF OPEN. `signoff run signoff/donq.toml` ended with SIGNOFF FAIL in the last local CI run (commit f8d9704), because the loop bench at fast and the pump_mirror fault's model bench at fast ran past their guards; every row that failed there is on the pending list.
+Every leaf block is hand-written transistors, the logic is synthesisable SystemVerilog, and the loop is judged at tt, slow and fast by the fitted model, the transistor loop bench and the block benches. The oscillator core is drawn and every bench that holds it simulates its extraction. `signoff run signoff/qvco_core.toml` ends with SIGNOFF OPEN. `signoff run signoff/donq.toml` ended with SIGNOFF FAIL in the last CI run (d301f2c) on the model bench's guard at tt; apart from that every row that failed is on the pending list. With `--release` both configurations end with SIGNOFF FAIL (runs/signoff.release.txt), since a release lets no pending row stand: quad_err, a locked row, is missed at slow, and win_overlap and win_high_layout carry no out_of_reach records. CI on this machine is over its budget: 347.0 CPU-minutes of simulation against 240, and 67 minutes against the 60 aimed at (doc/design_review.rst, CI run time).
 
 - Missed: quad_err at slow, 6.04 degrees on the extracted core (5.22 on the schematic), from device mismatch in the converters (doc/notes/qbuf-converter-mismatch.md, attempts A to D). A converter with twice the input devices met it in scratch runs but stopped the operating point of several decks at fast (doc/notes/cml2cmos-widened-operating-point.md, cml2cmos-dc-latch.md). quad_err_stretch is missed at every corner.
 - Missed on the extracted core: win_overlap at fast (0.098 against 0.15, after three attempts) and win_high_layout at slow (3.219 GHz against the 3.30 GHz that budgeted the schematic for the wiring). band_overlap, band_low, band_high, win_low and win_high hold at every corner.
