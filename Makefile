@@ -97,7 +97,7 @@ datasheet: venv
 # Every configuration in signoff/ is run. The CPU time of each run,
 # simulations included, goes to build/signoff.NAME.cpu.
 # The vco, loop and model benches run two or three simulations side by side, so signoff gets
-# three quarters of the cores. On all of them the model bench at tt ran past its guard.
+# three quarters of the cores. Given every core, the model bench at tt ran past its guard in CI.
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$((n * 3 / 4)); [ $$j -lt 2 ] && j=2; echo $$j)
 
 check: build layout test

@@ -751,7 +751,6 @@ def run_model(sim, out):
             out.figure("lock_bit_early", figures["lock_bit_early"], 0)
             sim.cpu[f"coldstart {figures['fref_mhz']:.1f}"] = figures["cpu_s"]
 
-
     # JITTER
     if budget is not None:
         report_jitter(out, budget.result())

@@ -2,6 +2,7 @@ import os
 import re
 import resource
 import subprocess
+import tempfile
 from pathlib import Path
 
 
@@ -48,18 +49,15 @@ def _ngspice(folder, deck):
     """Run ngspice in batch on one deck; its exit code, output and its own CPU seconds.
 
     The CPU comes from this child's own resource usage, so that decks run side by side from
-    threads each get their own figure.
+    threads each get their own figure. The output goes to unnamed files, since os.wait4 can't
+    drain pipes.
     """
-    with open(Path(folder) / f".{deck}.out", "w+") as out, open(Path(folder) / f".{deck}.err", "w+") as err:
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
         child = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=err)
         _, status, usage = os.wait4(child.pid, 0)
-        child.returncode = os.waitstatus_to_exitcode(status)
         out.seek(0)
         err.seek(0)
-        stdout, stderr = out.read(), err.read()
-    (Path(folder) / f".{deck}.out").unlink()
-    (Path(folder) / f".{deck}.err").unlink()
-    return child.returncode, stdout, stderr, usage.ru_utime + usage.ru_stime
+        return os.waitstatus_to_exitcode(status), out.read(), err.read(), usage.ru_utime + usage.ru_stime
 
 
 def run_deck(folder, name, deck, gmin_retry=False, outputs=(), error=BenchError):
