@@ -40,9 +40,10 @@ ikickq qn qp pwl(0 0 {kick_q_at} 0 {kick_q_at + 1p} {kick_q/kick_width} {kick_q_
 * BUFFERS, CONVERTERS AND FLOP
 xbufi ip in cip cin ibcmli vdd 0 cml_buf
 xbufq qp qn cqp cqn ibcmlq vdd 0 cml_buf
-xconv0 cip cin clk0 0 0 0 0 0 vdd vdd 0 cml2cmos
-xconv90 cqp cqn clk90 0 0 0 0 0 vdd vdd 0 cml2cmos
-xconv270 cqn cqp clk270 0 0 0 0 0 vdd vdd 0 cml2cmos
+* The converters sit at code 48, where the logic holds them through its I-lead checks.
+xconv0 cip cin clk0 0 0 0 0 vdd vdd vdd 0 cml2cmos
+xconv90 cqp cqn clk90 0 0 0 0 vdd vdd vdd 0 cml2cmos
+xconv270 cqn cqp clk270 0 0 0 0 vdd vdd vdd 0 cml2cmos
 .subckt phase_load clk vdd
 xa clk 0 0 vdd vdd na sky130_fd_sc_hd__clkinv_2
 xb clk 0 0 vdd vdd nb sky130_fd_sc_hd__clkinv_2

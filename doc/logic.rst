@@ -221,6 +221,15 @@ and after lock. When iq_lead reads 0 the sequencer quenches the core with vco_en
 8 reference cycles and runs start-up again. This happens at most twice in one calibration. A
 third reading of 0 sets cal_fail.
 
+The trims hold code 48 from reset until the first duty trim, so every check of a first
+calibration runs at that code. Two limits set it, both at ss, 1.71 V and -40 C. Below about code
+44 the converters' input inverters swallow the short pulses, so the phases have no edges and the
+flop keeps its power-up state. Above about code 52 clk0 is low too briefly for iq_flop to reset
+its sense nodes, and the flop repeats its last decision, right or wrong. The iq_check bench runs
+both checks at the code and band that the logic holds (runs/iq_check.*.txt). A later calibration
+runs its checks at the codes of the last trim, with the oscillator's order unchanged since the
+flop last read it.
+
 Loss of lock
 ------------
 
@@ -272,11 +281,11 @@ they switch on the same edge.
 Duty trim
 ---------
 
-The four trims run in step from code 0. For bit 5 down to bit 0 the bit is set, the RC average is
-left 16 cycles to settle (168 ns at 95.3 MHz, 160 ns at 100 MHz, against the 100 ns that the
-detector's 12 ns pole needs), duty_clk rises, and duty_q is read one cycle later. A phase that
-reads 1 (duty above 50 %) clears its bit. duty_clk stays high for two cycles. The result is the
-largest code whose duty the comparator, offset included, finds below 50 %. A transistor bench
+The trim clears the four codes and runs them in step. For bit 5 down to bit 0 the bit is set, the
+RC average is left 16 cycles to settle (168 ns at 95.3 MHz, 160 ns at 100 MHz, against the 100 ns
+that the detector's 12 ns pole needs), duty_clk rises, and duty_q is read one cycle later. A phase
+that reads 1 (duty above 50 %) clears its bit. duty_clk stays high for two cycles. The result is
+the largest code whose duty the comparator, offset included, finds below 50 %. A transistor bench
 that trims must follow exactly this order and polarity.
 
 Failures and restarts
@@ -344,7 +353,7 @@ reset has been released. Addresses 9 to 15 read 0.
      - TRIM0 to TRIM3
      - 5:0 trim override of clk0, clk90, clk180 and clk270, used while manual trim is set,
        reads the trim in use
-     - 0
+     - 0x30
      - read and write
    * - 6
      - STATUS
@@ -391,6 +400,10 @@ The testbench closes the logic's loops around a behavioural plant (benches/logic
   right after a chosen number of restarts.
 - Each duty comparator compares an average with a 12 ns time constant, plus its own offset, with
   50 %. The duty rises 0.158 % a trim step from a raw duty of each phase.
+- The converters can be given a lowest code with edges and iq_flop a highest clk0 code at which
+  it resets, as at ss, 1.71 V and -40 C. Below the first a phase is stuck low (duty 0). While
+  clk0, clk90 or clk270 is below it, or clk0 above the second, iq_q keeps its last value, which a
+  case sets at power-up.
 
 Checks made on every cycle of every case: pump_en never high under hold, holdb the inverse of
 hold, mon_clk high only during a check (busy, loop closed, not locked, at least 200 cycles of
@@ -439,6 +452,10 @@ neighbours overlap by exactly a quarter band over 0.4 to 1.3 V, as the vco bench
    * - Q ahead at start-up, after lock, until the second quench, for good
      - one, one and two quenches of 8 cycles, each followed by lock, and two quenches then
        cal_fail with iq_lead 0.
+   * - ss at -40 C: edges from code 44, flop reset up to code 52, flop powers up reading Q ahead
+     - raw duties of 38.6 to 39.3 %, so every trim ends at code 63 with the duty under 50 %.
+       cal_done and lock with no quench and no cal_fail, the cold start within 40 us, and each
+       trim equal to the plant's expected code.
    * - search misled by 1 to 4 bands each way
      - the hold frequency is offset so the search lands on a wrong band. The band steps and the
        outcome must match a reference model of the stepping rule, and one-step locks, two-step
@@ -446,10 +463,11 @@ neighbours overlap by exactly a quarter band over 0.4 to 1.3 V, as the vco bench
    * - duty trims at both ends
      - codes 63, 0, 15 and 0 for raw duties of 40, 50.6, 47.5 and 49.9 %.
    * - registers
-     - reset values, unused addresses, STATUS in calibration and in lock, readbacks of BAND and
-       the trims, COUNT against the plant's count, read-only STATUS bits, cpsel by quarter,
-       manual band (no search), manual trim (no duty_clk, overrides on the outputs), enable
-       cleared, start in the middle of a search.
+     - reset values, TRIM0 to TRIM3 reading 48 before the trim, unused addresses, STATUS in
+       calibration and in lock, readbacks of BAND and the trims, COUNT against the plant's count,
+       read-only STATUS bits, cpsel by quarter, manual band (no search), manual trim (overrides
+       reading 48 until written, no duty_clk, overrides on the outputs), enable cleared, start in
+       the middle of a search.
 
 The reset test starts donq_ctrl and its own signals with no initial values, asserts rst_n, and
 counts the output bits that are not 0 or 1 at the reset edge, after 10 cycles in reset and 20
@@ -474,17 +492,17 @@ From the logic testbench, RTL with the behavioural plant (runs/logic.tt.md):
      - 0
      - 0
    * - longest cold start in the sweeps
-     - 24.57 us
+     - 24.59 us
      - 40 us
    * - longest loss-of-lock detection at 0.3 %
-     - 966 cycles
+     - 883 cycles
      - 1300 cycles
    * - longest cal_fail with no band to lock in
      - 4283 cycles
      - 4500 cycles
 
 Every reference of the tt, slow and fast sweeps locked in the band of the search, with no re-step,
-at vctrl from 0.618 to 1.117 V. The slow and fast results stand on tables made from notes.
+at vctrl from 0.571 to 1.140 V. The slow and fast results stand on tables made from notes.
 
 At a quarter-band overlap the band ranges inside 0.55 to 1.15 V leave gaps, and 7 of the 44
 targets at 55 MHz/V and 3 of 44 at 120 MHz/V fall in one. Those calibrations end in cal_fail

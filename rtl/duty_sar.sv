@@ -12,6 +12,8 @@ module duty_sar #(
   output logic        done
 );
 
+  localparam logic [5:0] HOLD_CODE = 6'd48;
+
   // SETTLE_CYCLES must leave the detector's RC average 100 ns or more to settle after a trim
   // step, because its slow pole is near 12 ns.
   typedef enum logic [1:0] {IDLE, SETTLE, EVALUATE, READ} state_t;
@@ -25,7 +27,10 @@ module duty_sar #(
       state     <= IDLE;
       timer     <= '0;
       trial_bit <= '0;
-      codes     <= '0;
+      // Code 48 until the first trim, for the I-lead checks. At ss, 1.71 V and -40 C the
+      // converters lose the short pulses below about code 44, and above about code 52 clk0 is
+      // low too briefly for iq_flop to reset, so it repeats its last decision.
+      codes     <= {4{HOLD_CODE}};
       duty_clk  <= 1'b0;
       done      <= 1'b0;
     end else begin

@@ -51,7 +51,7 @@ module regs (
     if (!rst_n) begin
       {restart_on_loss, manual_trim, manual_band, start, enable} <= CTRL_DEFAULT[4:0];
       band_override <= '0;
-      trim_override <= '0;
+      trim_override <= {4{6'd48}};  // duty_sar's code before its first trim
       pump          <= PUMP_DEFAULT;
       loss_sticky   <= 1'b0;
     end else begin

@@ -44,6 +44,8 @@ module plant (
   real    hold_offset;        // relative error of the frequency under hold, as settling would give
   real    duty_raw [0:3];
   real    duty_offset [0:3];
+  integer edge_code = 0;      // lowest trim code at which the converters give edges
+  integer reset_code = 63;    // highest trim code at which iq_flop resets between decisions
 
   // STATE
   real    vctrl;
@@ -52,6 +54,7 @@ module plant (
   real    duty_average [0:3];
   integer quenches;
   bit     started;
+  logic   flop_q;             // iq_flop's output, kept while no phase clocks it
 
   function automatic real frequency(input logic [3:0] code, input real v);
     integer k;
@@ -136,6 +139,11 @@ module plant (
     end
   endfunction
 
+  // A converter below edge_code swallows its input pulses, so its phase stays low.
+  function automatic real duty(input integer phase, input integer code);
+    duty = code < edge_code ? 0.0 : duty_raw[phase] + DUTY_STEP_PCT * code;
+  endfunction
+
   function automatic integer expected_trim(input integer phase);
     integer code;
     integer bit_index;
@@ -144,7 +152,7 @@ module plant (
       code = 0;
       for (bit_index = 5; bit_index >= 0; bit_index = bit_index - 1) begin
         trial = code | (1 << bit_index);
-        if (!(duty_raw[phase] + DUTY_STEP_PCT * trial + duty_offset[phase] > 50.0)) code = trial;
+        if (!(duty(phase, trial) + duty_offset[phase] > 50.0)) code = trial;
       end
       expected_trim = code;
     end
@@ -167,6 +175,9 @@ module plant (
       duty_offset[1] = -0.25;
       duty_offset[2] = 0.05;
       duty_offset[3] = -0.10;
+      edge_code = 0;
+      reset_code = 63;
+      flop_q = 1'b1;
       vctrl = 0.0;
       locked = 0;
       locked_band = 4'd0;
@@ -265,7 +276,20 @@ module plant (
       quenches_to_fix = 1;
     end
 
-  assign iq_q = !q_ahead;
+  // iq_flop is clocked by clk0 and samples clk90 and clk270. While one of them has no edges, or
+  // clk0 is low too briefly for the flop to reset, the flop keeps the value it last took, and a
+  // case sets its power-up value in flop_q.
+  function automatic bit reads(input integer lowest, input integer highest, input logic [5:0] code0,
+                               input logic [5:0] code90, input logic [5:0] code270);
+    reads = (lowest == 0 || (code0 >= lowest && code90 >= lowest && code270 >= lowest))
+            && code0 <= highest;
+  endfunction
+
+  // Both lines call reads() rather than reading a net, because a case sets the codes and flop_q
+  // on a clock edge, when a net would still hold the old value.
+  always @(ref_clk) if (reads(edge_code, reset_code, trim0, trim90, trim270)) flop_q = !q_ahead;
+
+  assign iq_q = reads(edge_code, reset_code, trim0, trim90, trim270) ? !q_ahead : flop_q;
 
   // MONITOR COMPARATORS
   initial begin
@@ -295,7 +319,7 @@ module plant (
         2:       code = trim180;
         default: code = trim270;
       endcase
-      duty_now = duty_raw[phase] + DUTY_STEP_PCT * code;
+      duty_now = duty(phase, code);
       duty_average[phase] = duty_average[phase] + (duty_now - duty_average[phase]) * duty_alpha;
     end
   end

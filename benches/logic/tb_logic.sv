@@ -568,6 +568,26 @@ module tb_logic;
       check_failed(taken, FAIL_BOUND);
       check(quench_pulses == 2, $sformatf("%0d quenches, two expected", quench_pulses));
       check(iq_lead === 1'b0, "iq_lead reads 1 with Q ahead");
+
+      // At ss, 1.71 V and -40 C the converters give edges only from about code 44, iq_flop resets
+      // between decisions only up to about code 52, and the trim ends at 63 with the duty still
+      // under 50 %. The flop powers up reading Q ahead.
+      begin_case("ss at -40 C: edges from code 44, flop reset up to code 52, flop powers up reading Q ahead", 97.5);
+      tb_plant.edge_code = 44;
+      tb_plant.reset_code = 52;
+      tb_plant.flop_q = 1'b0;
+      tb_plant.duty_raw[0] = 38.6;
+      tb_plant.duty_raw[1] = 39.3;
+      tb_plant.duty_raw[2] = 38.8;
+      tb_plant.duty_raw[3] = 39.1;
+      wait_result(NORMAL_LIMIT, taken);
+      $display("result %s: %s after %0d cycles (%.2f us), %0d quenches, trims %0d %0d %0d %0d", case_name,
+               cal_done ? "locked" : cal_fail ? "cal_fail" : "nothing", taken, ($realtime - release_ns) / 1000.0,
+               quench_pulses, trim0, trim90, trim180, trim270);
+      check_locked(taken, 1, 1);
+      check(quench_pulses == 0, $sformatf("%0d quenches, none expected", quench_pulses));
+      check(tb_plant.expected_trim(0) == 63 && tb_plant.expected_trim(1) == 63 && tb_plant.expected_trim(2) == 63
+            && tb_plant.expected_trim(3) == 63, "the plant does not expect code 63 on every phase");
     end
   endtask
 
@@ -695,6 +715,10 @@ module tb_logic;
       check(value == 8'h00, $sformatf("COUNT reads %h before a window", value));
       read_reg(4'd6, value);
       check(value == 8'h30, $sformatf("STATUS reads %h during calibration, 30 expected", value));
+      for (quarter = 2; quarter < 6; quarter = quarter + 1) begin
+        read_reg(quarter[3:0], value);
+        check(value == 8'd48, $sformatf("TRIM%0d reads %0d before the trim, 48 expected", quarter - 2, value));
+      end
       for (quarter = 9; quarter < 16; quarter = quarter + 1) begin
         read_reg(quarter[3:0], value);
         check(value == 8'h00, $sformatf("unused address %0d reads %h", quarter, value));
@@ -749,8 +773,13 @@ module tb_logic;
       check_locked(taken, 1, 0);
       check(band == found_band, "manual band not on the band output");
 
-      // Manual trim: no duty_clk and the override on the outputs.
+      // Manual trim: no duty_clk and the override on the outputs, which reads 48 until written.
       begin_case("manual trim", 97.5);
+      write_reg(4'd0, 8'h19);
+      for (quarter = 2; quarter < 6; quarter = quarter + 1) begin
+        read_reg(quarter[3:0], value);
+        check(value == 8'd48, $sformatf("TRIM%0d override reads %0d after reset, 48 expected", quarter - 2, value));
+      end
       write_reg(4'd2, 8'd5);
       write_reg(4'd3, 8'd17);
       write_reg(4'd4, 8'd33);

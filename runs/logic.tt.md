@@ -4,16 +4,15 @@ The logic testbench runs the RTL of rtl/ against the behavioural plant of benche
 
 ## Run
 
-Run from /work/main on 2026-12-21 with vctrl_check reading the monitor two cycles after mon_clk rises:
+Run on 2026-12-22 on the tree of the commit that records this file, with the trims and their overrides reset to code 48, and the plant's converters without edges below a code and iq_flop without a reset above one:
 
-    signoff sim signoff/donq.toml logic --corner tt -j 1
+    signoff sim signoff/donq.toml logic --corner tt -j 1 --out build/r/logic
 
 | Item | Value |
 |---|---|
-| Wall time | 99.4 s |
-| CPU time | 99.3 s user and 0.3 s system, one process at a time (the bench's own cpu_s printed 97.7) |
+| CPU time | the bench's own cpu_s printed 37.1 s, one process at a time |
 | Tools | Icarus Verilog 13.0, Verilator 5.046 |
-| Folder | build/signoff/donq.sim.logic/spec/logic/tt |
+| Folder | build/r/logic/spec/logic/tt |
 | Band tables | tests/cases/bands_*.csv, made from runs/vco.*.txt |
 
 Other simulations shared the machine during the run, so the times can move by about 10 s.
@@ -24,10 +23,10 @@ Other simulations shared the machine during the run, so the times can move by ab
 |---|---|---|
 | failures | 0 | 0 (logic_bench) |
 | unknown_outputs | 0 | 0 (logic_reset) |
-| checks | 2295 | |
+| checks | 2314 | |
 | cold_start_max_us | 24.593 | 40 |
 | loss_cycles_max | 883 | 1300 |
-| cpu_s | 97.7 | |
+| cpu_s | 37.1 | |
 
 ## Sweeps (model)
 
@@ -55,13 +54,23 @@ Every cal_fail in the edge tables is a target that no band reaches inside 0.55 t
 | the same at 97.5 MHz, restart on loss clear | no restart, lock declared three times in all (doc/notes/logic-lock-returns-without-restart.md) |
 | 1 MHz slip | never locked, cal_fail after 2362 cycles |
 | Q ahead for good | two quenches, cal_fail after 521 cycles |
+| ss at -40 C: edges from code 44, flop reset up to code 52, flop powers up reading Q ahead | locked after 2170 cycles (22.28 us), no quench, trims 63 63 63 63 |
 | search misled by -4 to 4 bands | band steps 2, 2, 2, 1, 1, 2, 2, 2 as the reference model gave; -4, -3, 3 and 4 end in cal_fail after 781 cycles |
 
-The other cases of doc/logic.rst passed every check, and every mon_clk pulse was exactly three cycles long. The same cases, run on the one-cycle read with the earlier testbench, gave the same results, except that the misled searches ended 3 cycles earlier (778 cycles), one cycle for each check. With the one-cycle read, the present testbench fails its pulse-length check (mon_clk high for 2 cycles in a check).
+The other cases of doc/logic.rst passed every check, and every mon_clk pulse was exactly three cycles long. TRIM0 to TRIM3 read 48 before the trim, and so did the overrides after reset with manual trim set.
+
+The same testbench was run twice more on copies of the tree with other rtl/duty_sar.sv and rtl/regs.sv (`signoff sim ... logic --corner tt -j 1`, about 39 s of CPU each). With those of commit 1075164, whose trims and overrides reset to 0, and with both reset to 63, it gave failures = 10 each. In both the ss case read iq_lead 0 at every check, quenched twice and ended in cal_fail:
+
+    FAIL ss at -40 C: edges from code 44, flop reset up to code 52, flop powers up reading Q ahead: no cal_done (cal_fail 1 after 521 cycles) (cycle 524)
+    FAIL ss at -40 C: edges from code 44, flop reset up to code 52, flop powers up reading Q ahead: 2 quenches, none expected (cycle 524)
+
+The other eight failures were the TRIM reads of 0 or 63 after reset, four in the registers case and four of the overrides.
+
+The same cases, run on the one-cycle read with the earlier testbench, gave the same results, except that the misled searches ended 3 cycles earlier (778 cycles), one cycle for each check. With the one-cycle read, the present testbench fails its pulse-length check (mon_clk high for 2 cycles in a check).
 
 ## Lint and synthesis
 
-`verilator --lint-only -Wall --top-module donq_ctrl rtl/*.sv` reports nothing, and no waiver is used. `yosys -p "read_slang rtl/*.sv; synth -top donq_ctrl; stat"` (Yosys 0.69) reports 1515 cells, of which 271 are flip-flops (152 $_DFFE_PN0P_, 6 $_DFFE_PN1P_, 109 $_DFF_PN0_, 4 $_DFF_PN1_). These are yosys's generic cells, not sky130hd cells. The one-cycle read gave 1516 cells and 270 flip-flops with the same command.
+`verilator --lint-only -Wall --top-module donq_ctrl rtl/*.sv` reports nothing, and no waiver is used. `yosys -p "read_slang rtl/*.sv; synth -top donq_ctrl; stat"` (Yosys 0.69) reports 1515 cells, of which 271 are flip-flops (136 $_DFFE_PN0P_, 22 $_DFFE_PN1P_, 109 $_DFF_PN0_, 4 $_DFF_PN1_). These are yosys's generic cells, not sky130hd cells. With the trims reset to 0 the same command gave the same counts, with 152 $_DFFE_PN0P_ and 6 $_DFFE_PN1P_.
 
 ## Planted fault
 
