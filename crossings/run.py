@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = "signoff/donq.toml"
 CONFIG = "crossings/donq.toml"
 OWN_BENCH = {"qvco_core": ("crossings/qvco_core.toml", "core")}  # the drawn core is judged in its own configuration
-EXTRA_BENCH = []  # (block, configuration, bench) of benches that no library cell names
+EXTRA_BENCH = [("cml2cmos", CONFIG, "iq_check")]  # (block, configuration, bench) of benches that no library cell names
 REFERENCE = "tt"
 RUNS = Path("build/crossings")
 RECORD = Path("runs/crossings.md")
@@ -118,6 +118,9 @@ def read_run(folder, bench, corner):
         match = SOURCE_LINE.match(line)
         if match:
             run["source"] = SOURCES[match[1]]
+    # signoff lists only the schematic cells, so a bench that also holds the drawn core is told by its netlists
+    if run["source"] == SOURCES["Schematic"] and (folder / "out" / "netlists" / "qvco_core.spice").is_file():
+        run["source"] = SOURCES["Extracted"]
 
     sims = folder / "out" / "spec" / bench
     found = [sims / corner] if (sims / corner).is_dir() else sorted(sims.glob(f"{corner}_*"))

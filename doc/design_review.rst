@@ -550,6 +550,12 @@ so the three cases at ss and -40 C below had not been run before.
      - Thin margin, no row missed
      - None.
      - core bench at ss_rc_low (runs/crossings.md)
+   * - 45
+     - At ss and -40 C the I-lead checks ran at trim code 0, where the phases have no edges, and
+       read iq_flop's power-up state.
+     - Can fail calibration
+     - Trims held at code 48 until the first trim (iq-check-trim-code.md).
+     - iq_check rows, logic bench
 
 CI run time
 -----------

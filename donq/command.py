@@ -90,7 +90,7 @@ def run_deck(folder, name, deck, gmin_retry=False, outputs=(), error=BenchError)
             return log, cpu
         if number < len(attempts) and any(OVERFLOW in line for line in failed):
             continue
-        reason = failed[0] if failed else f"exit code {done.returncode}"
+        reason = failed[0] if failed else f"exit code {returncode}"
         raise error(f"{path}: ngspice failed ({reason}); see {name}.log")
 
 

@@ -83,6 +83,12 @@ def test_other_error_is_not_retried(tmp_path, monkeypatch):
     assert counter.read_text().count("x") == 1
 
 
+def test_exit_code_without_error_line_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'echo "done"; exit 3\n')
+    with pytest.raises(BenchError, match="exit code 3"):
+        run_deck(tmp_path, "osc", "osc\n.end\n")
+
+
 def test_missing_output_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, 'echo "done"; exit 0\n')
     with pytest.raises(BenchError, match="wrote no wave.raw"):

@@ -32,6 +32,17 @@ def test_a_run_with_its_row_met(tmp_path):
     assert crossings.verdict(run, [{"name": "iq_dummy_charge"}]) == "rows met"
 
 
+def test_a_bench_with_the_drawn_core_and_schematics_is_extracted(tmp_path):
+    folder = _folder(tmp_path, "iq_check", "ss_cold",
+                     "iq_check ss_cold: edges_min=6\n"
+                     "Not a sign-off. Schematic of qvco_coils, qvco_bias, bias and 5 more; runs in x\n")
+    (folder / "out" / "netlists").mkdir()
+    (folder / "out" / "netlists" / "bias.schematic.spice").write_text("")
+    assert crossings.read_run(folder, "iq_check", "ss_cold")["source"] == "schematics"
+    (folder / "out" / "netlists" / "qvco_core.spice").write_text("")
+    assert crossings.read_run(folder, "iq_check", "ss_cold")["source"] == crossings.SOURCES["Extracted"]
+
+
 def test_a_missed_row_is_no_pass(tmp_path):
     folder = _folder(tmp_path, "cp", "ss_cold",
                      "cp ss_cold: mismatch_max_pct=3.4\n"
@@ -76,14 +87,17 @@ def test_repeated_names_line_up_by_occurrence():
     assert crossings.figure_rows(runs, ["a", "b"]) == [["first", "1", "4"], ["last", "2", ""], ["first (2)", "3", ""]]
 
 
-def test_every_library_cell_has_a_deck_in_its_configuration():
+def test_every_block_has_its_bench_in_its_configuration():
     cells = {block for block, _, _ in crossings.blocks()}
     assert "qvco_core" in cells and "iq_dummy" in cells
     for block, config, bench in crossings.blocks():
         merged, own = crossings.load(config)
         assert [corner["name"] for corner in own] == ["ss_cold", "ff_hot", "ss_rc_low", "ff_rc_high"], config
-        decks = [entry["deck"] for entry in merged["bench"] if entry["name"] == bench]
-        assert decks and (crossings.ROOT / decks[0]).is_file(), block
+        entries = [entry for entry in merged["bench"] if entry["name"] == bench]
+        assert entries, bench
+        # a command bench names its script last
+        source = entries[0]["deck"] if "deck" in entries[0] else entries[0]["command"].split()[-1]
+        assert (crossings.ROOT / source).is_file(), bench
 
 
 def test_a_long_figure_list_is_a_run():

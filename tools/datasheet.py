@@ -51,10 +51,10 @@ resonates at twice the output frequency, so the outputs run in quadrature, and s
 devices put I ahead of Q. Each tank tunes over 16 bands of a 4-bit MIM bank.
 
 The IP is an analog macro (subcircuit donq) and its calibration logic (module donq_ctrl), both \
-clocked by the reference. From reset the logic checks the I/Q order, searches the band with vctrl \
-held at 0.85 V, closes the loop, checks that vctrl lies inside 0.55 to 1.15 V, waits for lock and \
-trims the duty cycle of each phase with a 6-bit code. The registers are described in the logic \
-notes ("Logic", section Registers)."""
+clocked by the reference. From reset the logic holds the four trims at code 48, checks the I/Q \
+order, searches the band with vctrl held at 0.85 V, closes the loop, checks that vctrl lies inside \
+0.55 to 1.15 V, waits for lock, checks the order again and trims the duty cycle of each phase with \
+a 6-bit code. The registers are described in the logic notes ("Logic", section Registers)."""
 
 
 class DatasheetError(Exception):

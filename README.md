@@ -44,7 +44,10 @@ Every figure below is from a run recorded in runs/. "Extracted" means that the b
 | quad_err_deg, eight seeds (quad_err) | 4.72 | 6.04, missed | 3.13 | 4.35 / 5.22 / 3.37 | at most 5 (stretch 3) | runs/signoff.release.record.txt | extracted |
 | duty_trim_pct, eight seeds, four phases (duty_trimmed) | 49.53 to 50.52 | 49.35 to 50.46 | 49.67 to 50.70 | 49.64 to 50.64 / 49.35 to 50.47 / 49.71 to 50.62 | 49 to 51 | runs/signoff.release.record.txt | extracted |
 | duty_raw_pct (duty_untrimmed, printed) | 47.38 to 52.36 | 40.75 to 51.29 | 48.65 to 51.71 | 47.41 to 52.24 / 40.80 to 51.31 / 48.58 to 51.48 | | runs/signoff.release.record.txt | extracted |
-| wrong_order_starts (iq_order) | 0 | 0 | 0 | 0 / 0 / 0 | 0 | runs/signoff.release.record.txt | extracted |
+| wrong_order_starts, converters at code 48 (iq_order) | 0 | 0 | 0 | 0 / 0 / 0, at code 32 | 0 | runs/iq.*.txt | extracted |
+| edges_min, fewest rising edges of a phase in the I-lead check at the logic's band and codes, slow also at -40 C (iq_check_edges, iq_check_edges_cold) | 6 | 5, and 6 at -40 C | 6 | | at least 5 | runs/iq_check.*.txt | extracted |
+| lead_min, iq_flop reading from a Q-leads start in the same runs (iq_check_lead, iq_check_lead_cold) | 1 | 1, and 1 at -40 C | 1 | | at least 1 | runs/iq_check.*.txt | extracted |
+| lead_min at slow moved to -40 C, eight mismatch samples (iq_check_lead_cold_mismatch) | | 0 in 7 samples, missed | | | at least 1 | runs/iq_check.slow_cold.txt | extracted |
 | ref_spur_dbc (spur) | -91.4 | -89.9 | -93.8 | -89.4 / -87.7 / -90.3 | at most -42 | runs/signoff.release.record.txt | extracted |
 | logic testbench failures, unknown outputs after reset (logic_bench, logic_reset) | 0, 0 | | | 0, 0 | 0, 0 | runs/signoff.release.record.txt | model |
 | pump up/down mismatch, worst code and output level (cp_match) | 1.01 % | 1.24 % | 1.30 % | same | at most 3 % | runs/cp.*.txt | schematic |
@@ -116,6 +119,7 @@ Every leaf block is hand-written transistors, the logic is synthesisable SystemV
 - Missed: quad_err at slow, 6.04 degrees on the extracted core (5.22 on the schematic), from device mismatch in the converters (doc/notes/qbuf-converter-mismatch.md, attempts A to D). A converter with twice the input devices met it in scratch runs but stopped the operating point of several decks at fast (doc/notes/cml2cmos-widened-operating-point.md, cml2cmos-dc-latch.md). quad_err_stretch is missed at every corner.
 - Missed on the extracted core: win_overlap at fast (0.098 against 0.15, after three attempts) and win_high_layout at slow (3.219 GHz against the 3.30 GHz that budgeted the schematic for the wiring). band_overlap, band_low, band_high, win_low and win_high hold at every corner.
 - Corner crossings (runs/crossings.md, schematic except the core, not part of CI): at ss, 1.71 V and -40 C the divider stopped, the detector did not re-arm, the converters can't trim the duty to 50 % and the low vctrl monitor was read before it had decided. The divider's master keepers are now clocked and the detector's arming keepers let go while their input is low, so both hold at every crossing, and the rows div8_first_period_cold, pfd_rearm_cold and monitor_decision judge the slow corner at -40 C in CI. The converters' case is on the pending list after three attempts: lvt input NMOS trimmed the duty at the crossing but stalled the operating point of the qbuf deck at fast (doc/notes/crossing-cml2cmos.md). Every block holds its rows at the other three crossings.
+- The I-lead checks of a first calibration run with the trims at code 48, because at ss, 1.71 V and -40 C the converters give no edge at the lower codes, and above about code 52 clk0 is low too briefly for iq_flop to reset (doc/notes/iq-check-trim-code.md). The iq_check bench runs both checks at the band and codes that the logic holds, and its rows hold at tt, slow, fast, slow at -40 C and every crossing. With the eight mismatch samples at slow and -40 C the flop reads the order in only one sample, from the converters' spread there, and that row is on the pending list.
 - quad_err, win_overlap and win_high_layout are on the pending list as out of reach, each with three recorded attempts and its best figure.
 - signoff/qvco_core.toml ends with SIGNOFF OPEN: DRC is open on one rule, licon.16, which Magic's full rules mark on every varactor gate and on a lone varactor from the kit's own generator too. The KLayout deck is clean, and LVS, PEX, core_coverage and the gate_contact fault pass.
 - Known weaknesses, each in doc/design_review.rst with its reason and run: the divider runs free from start-up, C2 is 1.4 to 1.8 pF with the varactor load against 0.9 pF planned, the converters' trim step is 0.40 % at slow, tloop holds 875 kit devices, and the generic res_high_po model is noiseless. vctrl_ref's window scales with vdd, so the rows win_low_accepted and win_high_accepted judge coverage inside the window that the logic accepts at each corner.
