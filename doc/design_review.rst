@@ -587,9 +587,11 @@ minutes on 8 cores, 240 CPU-minutes), and two of them failed on time-outs rather
        minutes, vco in 13.4), but the model bench at tt ran past its 16 minutes, because
        signoff's eight jobs and the benches' own extra simulations shared eight cores. The
        noise budget now runs beside the cold starts and signoff gets three quarters of the
-       cores (Makefile); no whole CI run has been made with that yet.
+       cores (Makefile). In the CI run of 3d2d03e on two cores every bench finished inside
+       its guard.
      - loop at fast (14.1 minutes), model at tt (5.8 with the noise budget beside the cold
-       starts) and vco at tt (7.9) alone; CI of d301f2c; release run of 77710b4
+       starts) and vco at tt (7.9) alone; CI of d301f2c; release run of 77710b4; CI of 3d2d03e
+       (runs/cpu.ci.txt)
    * - 44
      - CI used 340.8 CPU-minutes on f8d9704 and 358.9 in the landing CI of c0c84b5 against
        240, where f26486b had used 194.8. The benches themselves changed little. The machine
@@ -602,6 +604,8 @@ minutes on 8 cores, 240 CPU-minutes), and two of them failed on time-outs rather
        the fault at tt in the f8d9704 run). tloop runs 0.85 us in place of 1 us, which keeps
        43 held cycles against the 30 of lock_tt. Open: the CI run of d301f2c still used
        347.0 CPU-minutes of simulation (360.5 with the flow) and 67 minutes, and the release
-       run 338.3 CPU-minutes, so the budget holds only on a machine about 1.5 times faster
-       than this one was on 2026-12-22.
-     - CI of d301f2c (runs/cpu.ci.txt), release run of 77710b4
+       run 338.3 CPU-minutes. The CI run of 3d2d03e, with the same benches and one more, used
+       155.0 CPU-minutes of simulation and 82 minutes under taskset on two cores; the flow bench
+       took 6.0 CPU-minutes there against 13.5, so the machine ran about twice as fast. The
+       wall time on two cores is still over the 30 minutes aimed at.
+     - CI of d301f2c, release run of 77710b4, CI of 3d2d03e (runs/cpu.ci.txt)

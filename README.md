@@ -16,7 +16,7 @@ donq is a 3.2 GHz four-phase clock PLL for the quarter-rate transmitter of a 12.
 
 ## Results
 
-Every figure below is from a run recorded in runs/. "Extracted" means that the bench held the drawn oscillator core as extracted by Magic (capacitance only, layout/qvco_core.tcl), with the other blocks as hand-written netlists with estimated wire loads. "Schematic" means hand-written netlists only. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. The table's figures come from `signoff run --release` of both configurations on a clean clone of commit 77710b4 (runs/signoff.release.record.txt, every item, and runs/signoff.release.txt, the verdicts), whose netlists, benches and configurations the CI run of commit d301f2c repeated. That CI run (runs/signoff.ci.txt, runs/cpu.ci.txt) gave every one of the same values, except the model bench at tt, which ran past its 16-minute guard, so it printed no loop_bw, loop_peaking, lock_time, jitter or lock_bit_first and exited 1 after 66 min 48 s and 360.5 CPU-minutes (347.0 of simulation). The model bench now runs its noise budget beside its cold starts and signoff gets three quarters of the cores; alone, the model bench at tt then took 5.8 minutes with the same figures, but no whole CI run has been made with that change. The column "before extraction" gives the same figure on the schematic core, from the CI run of commit 7044ad1 (runs/signoff.schematic.csv).
+Every figure below is from a run recorded in runs/. "Extracted" means that the bench held the drawn oscillator core as extracted by Magic (capacitance only, layout/qvco_core.tcl), with the other blocks as hand-written netlists with estimated wire loads. "Schematic" means hand-written netlists only. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. The table's figures come from `signoff run --release` of both configurations on a clean clone of commit 77710b4 (runs/signoff.release.record.txt) and, for the I-lead check and the iq bench at code 48, from runs/iq_check.*.txt and runs/iq.*.txt. The CI run of commit 3d2d03e (runs/signoff.ci.txt, every item, and runs/cpu.ci.txt), on a clean clone with an empty HOME under `taskset -c 0,1`, passed in 82 min 28 s with 155.0 CPU-minutes of simulation and 6.0 of the flow. It gave the same value as the release run for every row the two share except the flow's slack, and the same iq_check and iq_order values as those records. The column "before extraction" gives the same figure on the schematic core, from the CI run of commit 7044ad1 (runs/signoff.schematic.csv).
 
 | Figure (row) | tt | slow | fast | Before extraction, tt / slow / fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
@@ -69,16 +69,16 @@ The first two plots are drawn by tools/plots.py (`make plots`), the third by too
 
 ### Logic through the stock flow
 
-`make flow` (flow/run.sh) takes rtl/ through the stock OpenROAD flow on sky130hd with ref_clk at 100 MHz, fb_clk at 120 MHz, a 5 % derate early and late, and the flow repairing at slow and fast. Each corner is then timed alone in OpenSTA on the routed database with the flow's OpenRCX parasitics, the only extraction rules of the platform. Slow is ss at 100 C and 1.60 V, because the installed Liberty has no 125 C view. Yosys maps the logic to 1357 cells of 14166 um2, of which 271 are registers, and the routed block fills a die 198.2 um square at 40 % utilisation. The figures below come from the flow bench of the CI run above (`flow/run.sh 1`, 13.5 CPU-minutes on one thread), and `make flow` runs the same script on two threads.
+`make flow` (flow/run.sh) takes rtl/ through the stock OpenROAD flow on sky130hd with ref_clk at 100 MHz, fb_clk at 120 MHz, a 5 % derate early and late, and the flow repairing at slow and fast. Each corner is then timed alone in OpenSTA on the routed database with the flow's OpenRCX parasitics, the only extraction rules of the platform. Slow is ss at 100 C and 1.60 V, because the installed Liberty has no 125 C view. Yosys maps the logic to 1357 cells of 14186 um2, of which 271 are registers, and the routed block fills a die 198.2 um square at 40 % utilisation. The figures below come from the flow bench of the CI run above (`flow/run.sh 1`, 6.0 CPU-minutes on one thread), and `make flow` runs the same script on two threads.
 
 | Figure (row) | Value | Limit |
 |---|---|---|
 | route_violations (flow_drc) | 0 | 0 |
 | antenna_violations (flow_antenna) | 0 | 0 |
-| setup_slack_slow_ns (flow_setup_slow) | 0.766 | at least 0 |
-| hold_slack_slow_ns (flow_hold_slow) | 0.294 | at least 0 |
-| setup_slack_fast_ns (flow_setup_fast) | 3.812 | at least 0 |
-| hold_slack_fast_ns (flow_hold_fast) | 0.145 | at least 0 |
+| setup_slack_slow_ns (flow_setup_slow) | 0.689 | at least 0 |
+| hold_slack_slow_ns (flow_hold_slow) | 0.311 | at least 0 |
+| setup_slack_fast_ns (flow_setup_fast) | 3.815 | at least 0 |
+| hold_slack_fast_ns (flow_hold_fast) | 0.159 | at least 0 |
 
 The worst setup path at slow runs from the synchronised feedback count into lock_detect's expected count.
 
@@ -114,7 +114,7 @@ The project needs ngspice 45, OpenVAF, Verilator 5, Icarus Verilog, Magic 8.3 wi
 
 ## Status
 
-Every leaf block is hand-written transistors, the logic is synthesisable SystemVerilog, and the loop is judged at tt, slow and fast by the fitted model, the transistor loop bench and the block benches. The oscillator core is drawn and every bench that holds it simulates its extraction. `signoff run signoff/qvco_core.toml` ends with SIGNOFF OPEN. `signoff run signoff/donq.toml` ended with SIGNOFF FAIL in the last CI run (d301f2c) on the model bench's guard at tt; apart from that every row that failed is on the pending list. With `--release` both configurations end with SIGNOFF FAIL (runs/signoff.release.txt), since a release lets no pending row stand: quad_err, a locked row, is missed at slow, and win_overlap and win_high_layout carry no out_of_reach records. CI on this machine is over its budget: 347.0 CPU-minutes of simulation against 240, and 67 minutes against the 60 aimed at (doc/design_review.rst, CI run time).
+Every leaf block is hand-written transistors, the logic is synthesisable SystemVerilog, and the loop is judged at tt, slow and fast by the fitted model, the transistor loop bench and the block benches. The oscillator core is drawn and every bench that holds it simulates its extraction. `signoff run signoff/qvco_core.toml` ends with SIGNOFF OPEN. `signoff run signoff/donq.toml` ends with SIGNOFF OPEN, every row that fails being on the pending list. With `--release` both configurations end with SIGNOFF FAIL (runs/signoff.release.txt), since a release lets no pending row stand: quad_err, a locked row, is missed at slow, and win_overlap and win_high_layout carry no out_of_reach records. The last CI run (3d2d03e) used 155.0 CPU-minutes of simulation against the budget of 240, and took 82 minutes on two cores, over the 30 minutes that CI aims at (doc/design_review.rst, CI run time).
 
 - Missed: quad_err at slow, 6.04 degrees on the extracted core (5.22 on the schematic), from device mismatch in the converters (doc/notes/qbuf-converter-mismatch.md, attempts A to D). A converter with twice the input devices met it in scratch runs but stopped the operating point of several decks at fast (doc/notes/cml2cmos-widened-operating-point.md, cml2cmos-dc-latch.md). quad_err_stretch is missed at every corner.
 - Missed on the extracted core: win_overlap at fast (0.098 against 0.15, after three attempts) and win_high_layout at slow (3.219 GHz against the 3.30 GHz that budgeted the schematic for the wiring). band_overlap, band_low, band_high, win_low and win_high hold at every corner.
