@@ -8,7 +8,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from donq.command import BenchError, cpu_seconds, environment, run_deck  # noqa: E402
+from donq.command import BenchError, cpu_seconds, deck_parts, environment, run_deck  # noqa: E402
+from donq.measure import crossings, duty_cycles, rising_count  # noqa: E402
 from donq.waveform import WaveformError, read_raw  # noqa: E402
 
 DECK = ROOT / "benches" / "iq_check.sp"
@@ -63,26 +64,15 @@ def logic(folder):
 
 def deck(env, band, codes):
     """iq_check.sp with the kit, the run's cells, the band and the trim codes in place."""
-    lines = DECK.read_text().splitlines()
-    body = [f".include {ROOT}/netlists/qvco.spice" if re.match(r"\.include\s+\.\./netlists/qvco\.spice", line) else line
-            for line in lines[1:] if not re.match(r"\.include\s+\.\./netlists/(?!qvco\.spice)", line)]
+    head, body = deck_parts(env, DECK, cells=True)
     settings = [k for k, line in enumerate(body) if line.startswith(".param band=")]
     if len(settings) != 1:
         raise BenchError(f"{DECK}: expected one .param band= line, found {len(settings)}")
     body[settings[0]] = f".param band={band} " + " ".join(f"{name}={codes[name]}" for name in TRIMS)
-    return "\n".join([lines[0], f".include {env['header']}", f".include {env['netlist']}",
-                      f".include {env['cells']}", *body]) + "\n"
+    return "\n".join([*head, *body]) + "\n"
 
 
 # FIGURES
-
-def crossings(time, values, level):
-    """Times at which values cross level, by linear interpolation, and whether each one rises."""
-    high = values >= level
-    k = np.flatnonzero(high[:-1] != high[1:])
-    at = time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k])
-    return at, high[k + 1]
-
 
 def read_window(waves, vdd, end=RUN_END, window=READ_WINDOW):
     """Rising vdd/2 crossings of each phase and the flop reading over the last window of a run.
@@ -99,13 +89,12 @@ def read_window(waves, vdd, end=RUN_END, window=READ_WINDOW):
     level = vdd / 2
     edges, duty = {}, {}
     for phase in PHASES:
-        at, rising = crossings(time[inside], waves[phase][inside], level)
-        edges[phase] = int(rising.sum())
+        window_time, values = time[inside], waves[phase][inside]
+        edges[phase] = rising_count(window_time, values, level, name=phase)
         if edges[phase] >= 2:
-            # rise, fall, ... rise: the falls sit at the odd places
-            rises = np.flatnonzero(rising)
-            span = at[rises[0]:rises[-1] + 1]
-            duty[phase] = 100 * float(np.sum(span[1::2] - span[0:-1:2])) / (span[-1] - span[0])
+            # high time over the span from the first to the last rising edge
+            periods = np.diff(crossings(window_time, values, level, "rise", name=phase))
+            duty[phase] = float(np.average(duty_cycles(window_time, values, level, name=phase), weights=periods))
     lead = int(waves["iq_lead"][inside].min() > level)
     return edges, duty, lead
 

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from donq.command import BenchError, cpu_seconds, environment, run_deck  # noqa: E402
+from donq.command import BenchError, cpu_seconds, deck_parts, environment, run_deck  # noqa: E402
 
 DECK = ROOT / "benches" / "vco.sp"
 BANDS = [f"{band:02d}" for band in range(16)]
@@ -23,10 +23,7 @@ FIGURE = re.compile(r"^(\w+) = ([-+]?[0-9][-+0-9.eE]*)\s*$", re.M)
 
 def deck(env, bands, first_step):
     """vco.sp for some of the bands, with the kit and the run's cells in place of its own includes."""
-    lines = DECK.read_text().splitlines()
-    # The cells come from the run's netlist. The oscillator level is no cell, so it stays.
-    body = [f".include {ROOT}/netlists/qvco.spice" if re.match(r"\.include\s+\.\./netlists/qvco\.spice", line) else line
-            for line in lines[1:] if not re.match(r"\.include\s+\.\./netlists/(?!qvco\.spice)", line)]
+    head, body = deck_parts(env, DECK)
     loops = [k for k, line in enumerate(body) if line.startswith("foreach band ")]
     steps = [k for k, line in enumerate(body) if line.startswith("let step_max = ")]
     if len(loops) != 2 or len(steps) != 1:
@@ -34,7 +31,7 @@ def deck(env, bands, first_step):
     for k in loops:
         body[k] = "foreach band " + " ".join(bands)
     body[steps[0]] = f"let step_max = {first_step!r}"
-    return "\n".join([lines[0], f".include {env['header']}", f".include {env['netlist']}", *body]) + "\n"
+    return "\n".join([*head, *body]) + "\n"
 
 
 def read_points(log, bands):

@@ -6,6 +6,9 @@ import tempfile
 from pathlib import Path
 
 
+ROOT = Path(__file__).resolve().parent.parent
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -25,6 +28,17 @@ def environment():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "cells": str(cells),
     }
+
+
+def deck_parts(env, path, cells=False):
+    """A bench deck's title, the includes of the run (kit header, the run's cells and, with cells,
+    the kit's standard cells), and its body without its own netlist includes."""
+    lines = Path(path).read_text().splitlines()
+    # The cells come from the run's netlist. The oscillator level is no cell, so it stays.
+    body = [f".include {ROOT}/netlists/qvco.spice" if re.match(r"\.include\s+\.\./netlists/qvco\.spice", line) else line
+            for line in lines[1:] if not re.match(r"\.include\s+\.\./netlists/(?!qvco\.spice)", line)]
+    head = [lines[0], f".include {env['header']}", f".include {env['netlist']}"]
+    return head + ([f".include {env['cells']}"] if cells else []), body
 
 
 # The varactor model can overflow a cosh in the first steps of a transient, and whether it does

@@ -64,6 +64,13 @@ def crossings(time, values, level, edge="rise", *, name="signal"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def rising_count(time, values, level, *, name="signal"):
+    """Rising crossings of level, 0 for a waveform that never rises through it."""
+    time, values = _signal(time, values, name)
+    high = values >= level
+    return int(np.count_nonzero(~high[:-1] & high[1:]))
+
+
 def frequency(time, values, level, cycles, *, name="signal"):
     """Mean frequency over the last cycles periods between rising crossings."""
     _cycles(cycles, name)

@@ -41,6 +41,12 @@ module donq_ctrl (
 
   assign ref_rst_n = reset_sync[1];
 
+  // Trim code from reset until the first duty trim, which every I-lead check of a first
+  // calibration reads at. At ss, 1.71 V and -40 C the converters lose the short pulses below
+  // about code 44, and above about code 52 clk0 is low too briefly for iq_flop to reset, so it
+  // repeats its last decision.
+  localparam logic [5:0] HOLD_CODE = 6'd48;
+
   // REGISTERS
   logic        enable;
   logic        start;
@@ -57,7 +63,9 @@ module donq_ctrl (
   logic [9:0]  search_count;
   logic        lost;
 
-  regs u_regs (
+  regs #(
+    .TRIM_DEFAULT (HOLD_CODE)
+  ) u_regs (
     .clk             (ref_clk),
     .rst_n           (ref_rst_n),
     .addr            (addr),
@@ -196,7 +204,9 @@ module donq_ctrl (
     .fail     (lock_fail)
   );
 
-  duty_sar u_duty_sar (
+  duty_sar #(
+    .HOLD_CODE (HOLD_CODE)
+  ) u_duty_sar (
     .clk      (ref_clk),
     .rst_n    (ref_rst_n),
     .start    (trim_start),

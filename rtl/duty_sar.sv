@@ -1,6 +1,7 @@
 // Four 6-bit duty trims by successive approximation, run in step.
 module duty_sar #(
-  parameter int SETTLE_CYCLES = 16
+  parameter int SETTLE_CYCLES = 16,
+  parameter logic [5:0] HOLD_CODE          // every code from reset until the first trim
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -11,8 +12,6 @@ module duty_sar #(
   output logic [23:0] codes,     // clk270, clk180, clk90, clk0 from the top
   output logic        done
 );
-
-  localparam logic [5:0] HOLD_CODE = 6'd48;
 
   // SETTLE_CYCLES must leave the detector's RC average 100 ns or more to settle after a trim
   // step, because its slow pole is near 12 ns.
@@ -27,9 +26,6 @@ module duty_sar #(
       state     <= IDLE;
       timer     <= '0;
       trial_bit <= '0;
-      // Code 48 until the first trim, for the I-lead checks. At ss, 1.71 V and -40 C the
-      // converters lose the short pulses below about code 44, and above about code 52 clk0 is
-      // low too briefly for iq_flop to reset, so it repeats its last decision.
       codes     <= {4{HOLD_CODE}};
       duty_clk  <= 1'b0;
       done      <= 1'b0;

@@ -1,5 +1,7 @@
 // Register block on the synchronous bus.
-module regs (
+module regs #(
+  parameter logic [5:0] TRIM_DEFAULT       // trim override after reset
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [3:0]  addr,
@@ -51,7 +53,7 @@ module regs (
     if (!rst_n) begin
       {restart_on_loss, manual_trim, manual_band, start, enable} <= CTRL_DEFAULT[4:0];
       band_override <= '0;
-      trim_override <= {4{6'd48}};  // duty_sar's code before its first trim
+      trim_override <= {4{TRIM_DEFAULT}};
       pump          <= PUMP_DEFAULT;
       loss_sticky   <= 1'b0;
     end else begin

@@ -73,6 +73,12 @@ def test_run_that_stops_early_fails(tmp_path):
         iq_check.read_window(read_raw(tmp_path / "short.raw"), VDD)
 
 
+def test_phase_with_nan_fails(tmp_path):
+    broken = np.where(TIME > END - 1e-9, np.nan, 0.0)
+    with pytest.raises(WaveformError, match=r"v\(clk180\) is nan"):
+        iq_check.read_window(phases(tmp_path / "nan.raw", **{"v(clk180)": broken}), VDD)
+
+
 def test_missing_phase_fails(tmp_path):
     vectors = {"time": TIME, "v(clk0)": np.zeros_like(TIME), "v(iq_lead)": np.zeros_like(TIME)}
     write_raw(tmp_path / "missing.raw", vectors)

@@ -10,7 +10,7 @@ import pytest
 from conftest import VDD, pulse_train, write_raw
 from donq.measure import (
     MeasureError, crossings, duty_cycles, frequency, lock_cycles, mean_duty, phase_errors,
-    pulse_centres, quadrature_error, quadrature_settling,
+    pulse_centres, quadrature_error, quadrature_settling, rising_count,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,6 +56,19 @@ def test_crossings_find_rise_and_fall():
     clock = phase(0, duty=48)
     assert crossings(TIME, clock, MID, "rise") == pytest.approx(CENTRES - width / 2, abs=1e-18)
     assert crossings(TIME, clock, MID, "fall") == pytest.approx(CENTRES + width / 2, abs=1e-18)
+
+
+def test_rising_count_of_clock_flat_and_quiet():
+    assert rising_count(TIME, phase(0), MID) == len(CENTRES)
+    assert rising_count(TIME, np.full(len(TIME), 0.9), MID) == 0
+    assert rising_count(TIME, phase(0) * 0.4, MID) == 0
+
+
+def test_rising_count_rejects_a_garbled_waveform():
+    broken = phase(0)
+    broken[10] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        rising_count(TIME, broken, MID)
 
 
 def test_frequency_of_clock():
