@@ -540,10 +540,11 @@ so the three cases at ss and -40 C below had not been run before.
        the supply. clk0 has no edge at trim codes 0 and 16 and reaches 48.9 % at code 63, so the
        duty trim can't reach 50 % there (crossing-cml2cmos.md).
      - Blocks duty_trimmed at ss, -40 C
-     - Not mended yet. lvt input NMOS made the output rail to rail in scratch runs (51.4 % at
-       code 63), but the trim centre, step and mismatch must be set again at every corner.
-       Listed on signoff/pending.
-     - cml2cmos bench at ss_cold (runs/crossings.md)
+     - Not mended. Three attempts with lvt input NMOS trimmed to 50 % there but were withdrawn
+       for the whole IP's operating point or the quad error (crossing-cml2cmos.md). Listed on
+       signoff/pending and in the datasheet's rows not met.
+     - cml2cmos bench at ss_cold (runs/crossings.md); the datasheet line by
+       tests/test_datasheet.py
    * - 42
      - At ss with res and cap low the core's coverage margin falls to 6.8 MHz (162.0 MHz at tt),
        because the bottom of the window rises to 3.043 GHz.

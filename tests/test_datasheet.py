@@ -20,7 +20,8 @@ def case(tmp_path):
 
 def arguments(root, *extra, before_only=False):
     argv = ["--root", str(root), "--config", "signoff/case.toml", "--netlist", "netlists/top.spice",
-            "--rtl", "rtl/top.sv", "--pins", "doc/pins.csv", "--out", "datasheet.md"]
+            "--rtl", "rtl/top.sv", "--pins", "doc/pins.csv", "--out", "datasheet.md",
+            "--crossings-config", "crossings/case.toml"]
     if before_only:
         argv += ["--before-only", "--record", "runs/signoff.before.txt"]
     else:
@@ -82,6 +83,46 @@ def test_pending_rows_are_not_met_with_their_reason(case):
     assert "- `flow_drc`: the logic has not been through the stock flow yet" in text
     assert line(text, "| `flow_drc` |")[2:5] == ["not measured"] * 3
     assert "a row of another configuration" not in text
+
+
+def test_crossing_miss_is_listed_with_its_conditions(case):
+    text = generate(case)
+    assert ("- `crossing_cml2cmos_ss_cold`: at ss, 1.71 V and -40 °C (a crossing outside the sign-off corners) "
+            "clk0 has no edge at code 0") in text
+    assert "(runs/crossings.md, at commit 0123abc," in text
+    assert text.index("- `quad_err`: missed") < text.index("- `crossing_cml2cmos_ss_cold`")
+    assert "and the crossings record runs/crossings.md." in text.splitlines()[0]
+
+
+def test_no_crossing_miss_needs_no_record(case):
+    pending = case / "signoff" / "pending"
+    pending.write_text(pending.read_text().replace("crossing_cml2cmos_ss_cold  clk0 has no edge at code 0\n", ""))
+    (case / "runs" / "crossings.md").unlink()
+    text = generate(case)
+    assert "crossing" not in text
+
+
+def test_crossing_miss_at_no_crossing_fails(case, capsys):
+    pending = case / "signoff" / "pending"
+    pending.write_text(pending.read_text().replace("crossing_cml2cmos_ss_cold", "crossing_cml2cmos_nokit"))
+    assert "pending row crossing_cml2cmos_nokit names no one crossing" in fails(case, capsys)
+
+
+def test_crossing_miss_without_reason_fails(case, capsys):
+    pending = case / "signoff" / "pending"
+    pending.write_text(pending.read_text().replace("  clk0 has no edge at code 0", ""))
+    assert "pending row crossing_cml2cmos_ss_cold gives no reason" in fails(case, capsys)
+
+
+def test_crossing_miss_without_record_fails(case, capsys):
+    (case / "runs" / "crossings.md").unlink()
+    assert "runs/crossings.md is missing (crossings record)" in fails(case, capsys)
+
+
+def test_crossings_record_without_commit_fails(case, capsys):
+    record = case / "runs" / "crossings.md"
+    record.write_text(record.read_text().replace("at commit 0123abc,", "at a commit,"))
+    assert "no line naming the commit of its runs" in fails(case, capsys)
 
 
 def test_core_area_wiring_and_coverage(case):

@@ -98,7 +98,7 @@ The project needs ngspice 45, OpenVAF, Verilator 5, Icarus Verilog, Magic 8.3 wi
 | `make check` | builds the model, the logic's co-simulation library and the layout, runs the Python tests, prints signoff/pending and runs `signoff run` on signoff/donq.toml and signoff/qvco_core.toml |
 | `make layout` | draws qvco_core with layout/qvco_core.tcl in Magic, extracts it (capacitance only) and merges its fingers into build/layout/qvco_core.sim.spice, the netlist every bench holding the core simulates |
 | `make layout-png` | doc/layout.png from the GDS, with KLayout |
-| `make datasheet` | doc/datasheet.md from the last sign-off runs of signoff/donq.toml and signoff/qvco_core.toml, recorded in runs/signoff.ci.txt |
+| `make datasheet` | doc/datasheet.md from the last sign-off runs of signoff/donq.toml and signoff/qvco_core.toml, recorded in runs/signoff.ci.txt, with the misses at crossings from signoff/pending and runs/crossings.md |
 | `make bench BLOCK=vco CORNER=ss` | one bench at one corner; each figure is tagged schematic, extracted or model and recorded in runs/ |
 | `make model CORNER=ff` | the model bench at one corner: fit, bandwidth and peaking at every lock point, cold starts, jitter at tt |
 | `make loop` | the all-transistor loop at typical, with its lock figures |
@@ -118,7 +118,7 @@ Every leaf block is hand-written transistors, the logic is synthesisable SystemV
 
 - Missed: quad_err at slow, 6.04 degrees on the extracted core (5.22 on the schematic), from device mismatch in the converters (doc/notes/qbuf-converter-mismatch.md, attempts A to D). A converter with twice the input devices met it in scratch runs but stopped the operating point of several decks at fast (doc/notes/cml2cmos-widened-operating-point.md, cml2cmos-dc-latch.md). quad_err_stretch is missed at every corner.
 - Missed on the extracted core: win_overlap at fast (0.098 against 0.15, after three attempts) and win_high_layout at slow (3.219 GHz against the 3.30 GHz that budgeted the schematic for the wiring). band_overlap, band_low, band_high, win_low and win_high hold at every corner.
-- Corner crossings (runs/crossings.md, schematic except the core, not part of CI): at ss, 1.71 V and -40 C the divider stopped, the detector did not re-arm, the converters can't trim the duty to 50 % and the low vctrl monitor was read before it had decided. The divider's master keepers are now clocked and the detector's arming keepers let go while their input is low, so both hold at every crossing, and the rows div8_first_period_cold, pfd_rearm_cold and monitor_decision judge the slow corner at -40 C in CI. The converters' case is on the pending list after three attempts: lvt input NMOS trimmed the duty at the crossing but stalled the operating point of the qbuf deck at fast (doc/notes/crossing-cml2cmos.md). Every block holds its rows at the other three crossings.
+- Corner crossings (runs/crossings.md, schematic except the core, not part of CI): at ss, 1.71 V and -40 C the divider stopped, the detector did not re-arm, the converters can't trim the duty to 50 % and the low vctrl monitor was read before it had decided. The divider's master keepers are now clocked and the detector's arming keepers let go while their input is low, so both hold at every crossing, and the rows div8_first_period_cold, pfd_rearm_cold and monitor_decision judge the slow corner at -40 C in CI. The converters' case is on the pending list and in the datasheet's rows not met after three attempts: lvt input NMOS trimmed the duty at the crossing but stalled the operating point of the qbuf deck at fast (doc/notes/crossing-cml2cmos.md). Every block holds its rows at the other three crossings.
 - The I-lead checks of a first calibration run with the trims at code 48, because at ss, 1.71 V and -40 C the converters give no edge at the lower codes, and above about code 52 clk0 is low too briefly for iq_flop to reset (doc/notes/iq-check-trim-code.md). The iq_check bench runs both checks at the band and codes that the logic holds, and its rows hold at tt, slow, fast, slow at -40 C and every crossing. With the eight mismatch samples at slow and -40 C the flop reads the order in only one sample, from the converters' spread there, and that row is on the pending list.
 - quad_err, win_overlap and win_high_layout are on the pending list as out of reach, each with three recorded attempts and its best figure.
 - signoff/qvco_core.toml ends with SIGNOFF OPEN: DRC is open on one rule, licon.16, which Magic's full rules mark on every varactor gate and on a lone varactor from the kit's own generator too. The KLayout deck is clean, and LVS, PEX, core_coverage and the gate_contact fault pass.
