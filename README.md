@@ -16,7 +16,7 @@ donq is a 3.2 GHz four-phase clock PLL for the quarter-rate transmitter of a 12.
 
 ## Results
 
-Every figure below is from a run recorded in runs/. "Extracted" means that the bench held the drawn oscillator core as extracted by Magic (capacitance only, layout/qvco_core.tcl), with the other blocks as hand-written netlists with estimated wire loads. "Schematic" means hand-written netlists only. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. The table's figures come from `signoff run --release` of both configurations on a clean clone of commit 77710b4 (runs/signoff.release.record.txt) and, for the I-lead check and the iq bench at code 48, from runs/iq_check.*.txt and runs/iq.*.txt. The CI run of commit 3d2d03e (runs/signoff.ci.txt, every item, and runs/cpu.ci.txt), on a clean clone with an empty HOME under `taskset -c 0,1`, passed in 82 min 28 s with 155.0 CPU-minutes of simulation and 6.0 of the flow. It gave the same value as the release run for every row the two share except the flow's slack, and the same iq_check and iq_order values as those records. The column "before extraction" gives the same figure on the schematic core, from the CI run of commit 7044ad1 (runs/signoff.schematic.csv).
+Every figure below is from a run recorded in runs/. "Extracted" means that the bench held the drawn oscillator core as extracted by Magic (capacitance only, layout/qvco_core.tcl), with the other blocks as hand-written netlists with estimated wire loads. "Schematic" means hand-written netlists only. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. The table's figures come from `signoff run --release` of both configurations on a clean clone of commit 77710b4 (runs/signoff.release.record.txt) and, for the I-lead check and the iq bench at code 48, from runs/iq_check.*.txt and runs/iq.*.txt. The CI run of commit 47e1722 (runs/signoff.ci.txt, every item, and runs/cpu.ci.txt), on a clean clone with an empty HOME under `taskset -c 0,1`, passed in 84 min 49 s with 159.5 CPU-minutes of simulation and 6.0 of the flow. It gave the same value as the release run for every row the two share except the flow's slack, and the same iq_check and iq_order values as those records. The column "before extraction" gives the same figure on the schematic core, from the CI run of commit 7044ad1 (runs/signoff.schematic.csv).
 
 | Figure (row) | tt | slow | fast | Before extraction, tt / slow / fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
@@ -114,7 +114,7 @@ The project needs ngspice 45, OpenVAF, Verilator 5, Icarus Verilog, Magic 8.3 wi
 
 ## Status
 
-Every leaf block is hand-written transistors, the logic is synthesisable SystemVerilog, and the loop is judged at tt, slow and fast by the fitted model, the transistor loop bench and the block benches. The oscillator core is drawn and every bench that holds it simulates its extraction. `signoff run signoff/qvco_core.toml` ends with SIGNOFF OPEN. `signoff run signoff/donq.toml` ends with SIGNOFF OPEN, every row that fails being on the pending list. With `--release` both configurations end with SIGNOFF FAIL (runs/signoff.release.txt), since a release lets no pending row stand: quad_err, a locked row, is missed at slow, and win_overlap and win_high_layout carry no out_of_reach records. The last CI run (3d2d03e) used 155.0 CPU-minutes of simulation against the budget of 240, and took 82 minutes on two cores, over the 30 minutes that CI aims at (doc/design_review.rst, CI run time).
+Every leaf block is hand-written transistors, the logic is synthesisable SystemVerilog, and the loop is judged at tt, slow and fast by the fitted model, the transistor loop bench and the block benches. The oscillator core is drawn and every bench that holds it simulates its extraction. `signoff run signoff/qvco_core.toml` ends with SIGNOFF OPEN. `signoff run signoff/donq.toml` ends with SIGNOFF OPEN, every row that fails being on the pending list. With `--release` both configurations end with SIGNOFF FAIL (runs/signoff.release.txt), since a release lets no pending row stand: quad_err, a locked row, is missed at slow, and win_overlap and win_high_layout carry no out_of_reach records. The last CI run (47e1722) used 159.5 CPU-minutes of simulation against the budget of 240, and took 85 minutes on two cores, over the 30 minutes that CI aims at (doc/design_review.rst, CI run time).
 
 - Missed: quad_err at slow, 6.04 degrees on the extracted core (5.22 on the schematic), from device mismatch in the converters (doc/notes/qbuf-converter-mismatch.md, attempts A to D). A converter with twice the input devices met it in scratch runs but stopped the operating point of several decks at fast (doc/notes/cml2cmos-widened-operating-point.md, cml2cmos-dc-latch.md). quad_err_stretch is missed at every corner.
 - Missed on the extracted core: win_overlap at fast (0.098 against 0.15, after three attempts) and win_high_layout at slow (3.219 GHz against the 3.30 GHz that budgeted the schematic for the wiring). band_overlap, band_low, band_high, win_low and win_high hold at every corner.
