@@ -41,6 +41,13 @@ def fails(root, capsys, *extra, before_only=False):
     return capsys.readouterr().err
 
 
+def edit(path, old, new):
+    """Replace text that must be in the file, so that a case never passes on an edit that found nothing."""
+    text = path.read_text()
+    assert old in text, (path, old)
+    path.write_text(text.replace(old, new))
+
+
 def line(text, start):
     found = [row for row in text.splitlines() if row.startswith(start)]
     assert len(found) == 1, (start, found)
@@ -96,7 +103,7 @@ def test_crossing_miss_is_listed_with_its_conditions(case):
 
 def test_no_crossing_miss_needs_no_record(case):
     pending = case / "signoff" / "pending"
-    pending.write_text(pending.read_text().replace("crossing_cml2cmos_ss_cold  clk0 has no edge at code 0\n", ""))
+    edit(pending, "crossing_cml2cmos_ss_cold  clk0 has no edge at code 0\n", "")
     (case / "runs" / "crossings.md").unlink()
     text = generate(case)
     assert "crossing" not in text
@@ -104,13 +111,13 @@ def test_no_crossing_miss_needs_no_record(case):
 
 def test_crossing_miss_at_no_crossing_fails(case, capsys):
     pending = case / "signoff" / "pending"
-    pending.write_text(pending.read_text().replace("crossing_cml2cmos_ss_cold", "crossing_cml2cmos_nokit"))
+    edit(pending, "crossing_cml2cmos_ss_cold", "crossing_cml2cmos_nokit")
     assert "pending row crossing_cml2cmos_nokit names no one crossing" in fails(case, capsys)
 
 
 def test_crossing_miss_without_reason_fails(case, capsys):
     pending = case / "signoff" / "pending"
-    pending.write_text(pending.read_text().replace("  clk0 has no edge at code 0", ""))
+    edit(pending, "  clk0 has no edge at code 0", "")
     assert "pending row crossing_cml2cmos_ss_cold gives no reason" in fails(case, capsys)
 
 
@@ -121,7 +128,7 @@ def test_crossing_miss_without_record_fails(case, capsys):
 
 def test_crossings_record_without_commit_fails(case, capsys):
     record = case / "runs" / "crossings.md"
-    record.write_text(record.read_text().replace("at commit 0123abc,", "at a commit,"))
+    edit(record, "at commit 0123abc,", "at a commit,")
     assert "no line naming the commit of its runs" in fails(case, capsys)
 
 
@@ -160,25 +167,25 @@ def test_missing_last_run_fails(case, capsys):
 
 def test_missing_wiring_figure_fails(case, capsys):
     report = case / "last" / "qvco_core" / "report.json"
-    report.write_text(report.read_text().replace("qvco_core.wiring_fF", "qvco_core.other"))
+    edit(report, "qvco_core.wiring_fF", "qvco_core.other")
     assert "figure qvco_core.wiring_fF is missing" in fails(case, capsys)
 
 
 def test_area_that_is_no_number_fails(case, capsys):
     report = case / "last" / "qvco_core" / "report.json"
-    report.write_text(report.read_text().replace("41234.4", "null"))
+    edit(report, "41234.4", "null")
     assert "qvco_core.area_um2 is None, not a number" in fails(case, capsys)
 
 
 def test_garbled_value_fails(case, capsys):
     values = case / "last" / "donq" / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("band_high,slow,3.25", "band_high,slow,3.2x"))
+    edit(values, "band_high,slow,3.25", "band_high,slow,3.2x")
     assert "values.csv:6: '3.2x' is not a number" in fails(case, capsys)
 
 
 def test_unknown_corner_fails(case, capsys):
     values = case / "runs" / "signoff.schematic.csv"
-    values.write_text(values.read_text().replace("band_low,slow", "band_low,nokit"))
+    edit(values, "band_low,slow", "band_low,nokit")
     assert "'nokit' names no corner" in fails(case, capsys)
 
 
@@ -190,19 +197,19 @@ def test_row_missing_after_extraction_fails(case, capsys):
 
 def test_record_of_another_run_fails(case, capsys):
     record = case / "runs" / "signoff.after.txt"
-    record.write_text(record.read_text().replace("band_high: pass: 3.25", "band_high: pass: 3.3"))
+    edit(record, "band_high: pass: 3.25", "band_high: pass: 3.3")
     assert "it records another run" in fails(case, capsys)
 
 
 def test_port_missing_from_the_pin_table_fails(case, capsys):
     pins = case / "doc" / "pins.csv"
-    pins.write_text(pins.read_text().replace('"clk0, clk90"', "clk0"))
+    edit(pins, '"clk0, clk90"', "clk0")
     assert "missing ['clk90']" in fails(case, capsys)
 
 
 def test_logic_port_missing_from_the_pin_table_fails(case, capsys):
     pins = case / "doc" / "pins.csv"
-    pins.write_text(pins.read_text().replace('"band[1:0], lock"', "band[1:0]"))
+    edit(pins, '"band[1:0], lock"', "band[1:0]")
     assert "donq_ctrl pins differ from its ports: missing ['lock']" in fails(case, capsys)
 
 
@@ -213,7 +220,7 @@ def test_report_without_a_verdict_fails(case, capsys):
 
 def test_garbled_table_fails(case, capsys):
     table = case / "last" / "donq" / "spec" / "table.md"
-    table.write_text(table.read_text().replace("| Row | Limit |", "| Row | Bound |"))
+    edit(table, "| Row | Limit |", "| Row | Bound |")
     assert "not a sign-off spec table" in fails(case, capsys)
 
 

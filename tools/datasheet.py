@@ -175,20 +175,28 @@ def read_table(path):
     return table
 
 
-def read_pending(path, name, rows):
-    pending = {}
+def pending_entries(path):
+    """(key, reason) for every row of the pending list; a row with no reason stops the generator."""
+    entries = []
     for line in need(path, "pending list").read_text().splitlines():
         parts = line.split(None, 1)
         if not parts or parts[0].startswith("#"):
             continue
-        key = parts[0].split(":")
-        if len(key) < 3 or key[1] != "spec" or not fnmatch.fnmatchcase(name, key[0]):
-            continue
         if len(parts) < 2:
             raise DatasheetError(f"{path}: pending row {parts[0]} gives no reason")
+        entries.append((parts[0], parts[1].strip()))
+    return entries
+
+
+def read_pending(path, name, rows):
+    pending = {}
+    for key, reason in pending_entries(path):
+        parts = key.split(":")
+        if len(parts) < 3 or parts[1] != "spec" or not fnmatch.fnmatchcase(name, parts[0]):
+            continue
         for row in rows:
-            if fnmatch.fnmatchcase(row["name"], key[2].split("/")[0]):
-                pending.setdefault(row["name"], parts[1].strip())
+            if fnmatch.fnmatchcase(row["name"], parts[2].split("/")[0]):
+                pending.setdefault(row["name"], reason)
     return pending
 
 
@@ -202,18 +210,15 @@ def read_crossing_misses(path, config):
     if not corners:
         raise DatasheetError(f"{config}: no crossing corners")
     misses = []
-    for line in need(path, "pending list").read_text().splitlines():
-        parts = line.split(None, 1)
-        if not parts or ":" in parts[0] or not parts[0].startswith("crossing_"):
+    for key, reason in pending_entries(path):
+        if ":" in key or not key.startswith("crossing_"):
             continue
-        found = [corner for corner in corners if parts[0].endswith("_" + corner["name"])]
+        found = [corner for corner in corners if key.endswith("_" + corner["name"])]
         if len(found) != 1:
-            raise DatasheetError(f"{path}: pending row {parts[0]} names no one crossing of {config}")
-        if len(parts) < 2:
-            raise DatasheetError(f"{path}: pending row {parts[0]} gives no reason")
+            raise DatasheetError(f"{path}: pending row {key} names no one crossing of {config}")
         corner = found[0]
-        misses.append((parts[0], f"at {corner['process']}, {fmt(corner['vdd'])} V and {fmt(corner['temp'])} °C "
-                                 f"(a crossing outside the sign-off corners) {parts[1].strip()}"))
+        misses.append((key, f"at {corner['process']}, {fmt(corner['vdd'])} V and {fmt(corner['temp'])} °C "
+                            f"(a crossing outside the sign-off corners) {reason}"))
     return misses
 
 
