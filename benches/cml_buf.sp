@@ -63,6 +63,11 @@ xdiv divclk div4 div4b vdd 0 div4_tspc
 * The detectors' averages start where they settle, because their 12 ns pole
 * would otherwise load the phases differently from run to run.
 .ic v(xdet0.n1)={vdd/2} v(avg0)={vdd/2} v(xdet180.n1)={vdd/2} v(avg180)={vdd/2}
+* Each converter's keeper latch starts with pa high and pb low: at DC its input inverters rest
+* at their trip points, which leaves the latch's state to the solver (cml2cmos-dc-latch.md).
+.ic v(xconv0.pa)={vdd} v(xconv0.pb)=0
+.ic v(xconv180.pa)={vdd} v(xconv180.pb)=0
+.ic v(xconvdiv.pa)={vdd} v(xconvdiv.pb)=0
 
 .options method=trap
 

@@ -97,12 +97,21 @@ xclk clksrc 0 0 vdd vdd duty_clk sky130_fd_sc_hd__clkinv_2
 * The averages start near their settled level, so the first run leaves them close.
 .ic v(avg0)={vdd/2} v(xp0.xdet.n1)={vdd/2} v(avg90)={vdd/2} v(xp90.xdet.n1)={vdd/2}
 .ic v(avg180)={vdd/2} v(xp180.xdet.n1)={vdd/2} v(avg270)={vdd/2} v(xp270.xdet.n1)={vdd/2}
+* Each converter's keeper latch starts with pa high and pb low: at DC its input inverters rest
+* at their trip points, which leaves the latch's state to the solver (cml2cmos-dc-latch.md).
+.ic v(xconv0.pa)={vdd} v(xconv0.pb)=0
+.ic v(xconv180.pa)={vdd} v(xconv180.pb)=0
+.ic v(xconv90.pa)={vdd} v(xconv90.pb)=0
+.ic v(xconv270.pa)={vdd} v(xconv270.pb)=0
+.ic v(xconvdiv.pa)={vdd} v(xconvdiv.pb)=0
+.ic v(xconvdummy.pa)={vdd} v(xconvdummy.pb)=0
 * KLU fails at the first time step of the extracted core, and the sparse solver does not.
 .options method=trap sparse
 
 .control
-* Each decision loads decide.sp, which includes this deck (run.sp in the run folder) after
-* the last run's node voltages as .ic lines. This block then does nothing in that pass.
+* Each decision loads decide.sp, which includes this deck (run.sp in the run folder) and then
+* the last run's node voltages as .ic lines, which ngspice takes over this deck's own .ic lines
+* because they come later. This block then does nothing in that pass.
 if $?continuing
   echo "continuation of the duty trim"
 else
@@ -195,8 +204,8 @@ while round le 7
   * The next code then runs for ten cycles, because the converter's trim settles with a
   * 0.25 ns pole behind its amplifier and needs about six cycles to come within 0.05 %.
   echo "continuation" > decide.sp
-  echo ".include phases.ic" >> decide.sp
   echo ".include run.sp" >> decide.sp
+  echo ".include phases.ic" >> decide.sp
   echo ".param code0=$&code_0 code90=$&code_90 code180=$&code_180 code270=$&code_270 tclock=312.5p" >> decide.sp
   foreach p 0 90 180 270
     let value = avgic_$p

@@ -57,6 +57,11 @@ xload270 clk270 vdd phase_load
 xiq clk0 clk270 clk90 iq_lead vdd 0 iq_flop
 xiqdum90 clk90 vdd 0 iq_dummy
 xiqdum270 clk270 vdd 0 iq_dummy
+* Each converter's keeper latch starts with pa high and pb low: at DC its input inverters rest
+* at their trip points, which leaves the latch's state to the solver (cml2cmos-dc-latch.md).
+.ic v(xconv0.pa)={vdd} v(xconv0.pb)=0
+.ic v(xconv90.pa)={vdd} v(xconv90.pb)=0
+.ic v(xconv270.pa)={vdd} v(xconv270.pb)=0
 
 * KLU fails at the first time step of the extracted core, and the sparse solver does not.
 .options method=trap sparse itl1=500 gminsteps=0 itl4=40

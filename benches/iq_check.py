@@ -19,6 +19,7 @@ TRIMS = ("trim0", "trim90", "trim180", "trim270")
 LOCK_BAND = 0         # top band, the lock band at ss, 1.71 V and -40 C, and the shortest period of any lock band
 RUN_END = 12e-9       # the deck's tran stop time
 READ_WINDOW = 2e-9    # five whole cycles of any clock above 2.5 GHz, under every band at every corner
+EDGES_MIN = 5         # rising edges in the window of a phase that runs at its clock's frequency
 CHECK_LINE = re.compile(
     r"^check cycle (\d+) band (\d+) trim0 (\d+) trim90 (\d+) trim180 (\d+) trim270 (\d+) cycles (\d+)$")
 
@@ -99,6 +100,15 @@ def read_window(waves, vdd, end=RUN_END, window=READ_WINDOW):
     return edges, duty, lead
 
 
+def clocked_read(edges, lead):
+    """1 only if iq_flop read I ahead and every phase ran through the read window.
+
+    A phase with fewer than EDGES_MIN rising edges in the window is stopped or runs below
+    2.5 GHz, so the flop's reading of that run does not count as a check of the order.
+    """
+    return int(lead == 1 and all(edges[phase] >= EDGES_MIN for phase in PHASES))
+
+
 def run(env, name, band, codes):
     run_deck(env["folder"], name, deck(env, band, codes), outputs=("iq_check.raw",))
     return read_window(read_raw(env["folder"] / "iq_check.raw"), env["vdd"])
@@ -114,7 +124,7 @@ def main():
 
     # The duty SAR loads no code before its trim starts, so the check after lock in a first
     # calibration sees these codes too.
-    counts, leads = [], []
+    counts, leads, reads = [], [], []
     for name, band in (("startup", codes["band"]), ("lock", LOCK_BAND)):
         edges, duty, lead = run(env, name, band, codes)
         print(f"{name}_band = {band}")
@@ -123,10 +133,13 @@ def main():
             if phase in duty:
                 print(f"{name}_duty_{phase}_pct = {duty[phase]:.3f}")
         print(f"{name}_lead = {lead}")
+        print(f"{name}_read = {clocked_read(edges, lead)}")
         counts += edges.values()
         leads.append(lead)
+        reads.append(clocked_read(edges, lead))
     print(f"edges_min = {min(counts)}")
     print(f"lead_min = {min(leads)}")
+    print(f"read_min = {min(reads)}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

@@ -534,10 +534,14 @@ xip ref_in clk0 clk90 clk180 clk270 fb_clk iq_lead
 + 0 0 0 0 0 trimhigh
 + 0 0 0 0 0 trimhigh
 + 0 0 0 0 0 trimhigh
-+ vdd 0 donq""", "* SERIALIZER LOADS", *loads])
++ vdd 0 donq""", "* SERIALIZER LOADS", *loads,
+                      "* Each converter's keeper latch starts with pa high and pb low: at DC its input inverters",
+                      "* rest at their trip points, which leaves the latch's state to the solver (cml2cmos-dc-latch.md).",
+                      *(f".ic v(xip.{name}.pa)={vdd} v(xip.{name}.pb)=0" for name in CONVERTERS)])
 
 
 TRANSISTOR_INCLUDES = ("netlists/qvco.spice", "netlists/donq.spice")
+CONVERTERS = ("xconv0", "xconv180", "xconv90", "xconv270", "xconvdiv", "xconvdummy")  # cml2cmos in donq.spice
 
 
 def transistor_run(sim, name, band, code, vpreset, pump_on, ref_edges, stop, saves, until_fb=False):
@@ -869,6 +873,8 @@ coqn oqn 0 26f
 {chr(10).join(loads)}
 {KICK.format(node="ip")}
 .ic v(xdiv4.q1)=0 v(xdiv4.q2)=0
+* Each converter's keeper latch starts with pa high and pb low (cml2cmos-dc-latch.md).
+.ic v(xconv0.pa)={vdd} v(xconv0.pb)=0 v(xconv180.pa)={vdd} v(xconv180.pb)=0 v(xconvdiv.pa)={vdd} v(xconvdiv.pb)=0
 .options method=trap sparse itl1=500 gminsteps=0 itl4=40
 .control
 save v(ip) v(in) v(divclk) v(div4) v(fb_clk) v(clk0)

@@ -81,6 +81,14 @@ xiqdum270 clk270 vdd 0 iq_dummy
 .ic v(xload90.xdet.n1)={avg90*vdd} v(xload90.avg)={avg90*vdd}
 .ic v(xload180.xdet.n1)={avg180*vdd} v(xload180.avg)={avg180*vdd}
 .ic v(xload270.xdet.n1)={avg270*vdd} v(xload270.avg)={avg270*vdd}
+* Each converter's keeper latch starts with pa high and pb low: at DC its input inverters rest
+* at their trip points, which leaves the latch's state to the solver (cml2cmos-dc-latch.md).
+.ic v(xconv0.pa)={vdd} v(xconv0.pb)=0
+.ic v(xconv180.pa)={vdd} v(xconv180.pb)=0
+.ic v(xconv90.pa)={vdd} v(xconv90.pb)=0
+.ic v(xconv270.pa)={vdd} v(xconv270.pb)=0
+.ic v(xconvdiv.pa)={vdd} v(xconvdiv.pb)=0
+.ic v(xconvdummy.pa)={vdd} v(xconvdummy.pb)=0
 
 * KLU fails at the first time step of the extracted core, and the sparse solver does not.
 .options method=trap sparse itl1=500 gminsteps=0 itl4=40

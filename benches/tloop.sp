@@ -86,6 +86,14 @@ cw270 clk270 0 40f $ wire
 * nodes low.
 .ic v(xip.ip)=0.86 v(xip.in)=0.84 v(vctrl)={vpreset} v(xip.xlpf.zero)={vpreset}
 .ic v(xip.xpfd.uqb)={vdd} v(xip.xpfd.dqb)={vdd} v(xip.xdiv4.q1)=0 v(xip.xdiv4.q2)=0
+* Each converter's keeper latch starts with pa high and pb low: at DC its input inverters rest
+* at their trip points, which leaves the latch's state to the solver (cml2cmos-dc-latch.md).
+.ic v(xip.xconv0.pa)={vdd} v(xip.xconv0.pb)=0
+.ic v(xip.xconv180.pa)={vdd} v(xip.xconv180.pb)=0
+.ic v(xip.xconv90.pa)={vdd} v(xip.xconv90.pb)=0
+.ic v(xip.xconv270.pa)={vdd} v(xip.xconv270.pb)=0
+.ic v(xip.xconvdiv.pa)={vdd} v(xip.xconvdiv.pb)=0
+.ic v(xip.xconvdummy.pa)={vdd} v(xip.xconvdummy.pb)=0
 * A first step of 0.1 ps keeps the varactor model out of a Newton failure at the start.
 * Gmin stepping goes ahead of source stepping. With source stepping alone the first operating
 * point failed on changes of a few percent in unrelated devices, and ngspice's transient

@@ -16,15 +16,15 @@ xrbb vtrim gb vss sky130_fd_pr__res_high_po w=0.35 l=5.6 $ 6.5 kohm
 * the pulse centre, because the buffer output rises more slowly than it falls, and the keeper
 * carries the opposite shift of pa over to pb.
 xrepp vtrim vmid vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36 $ a little PMOS-heavier than the input inverters, for 50 % near code 32
-xrepn vtrim vmid vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ about 50 uA, fast enough to follow a code change within 1 ns
+xrepn vtrim vmid vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ about 50 uA, fast enough to follow a code change within 1 ns; lvt like xinan and xinbn, so its trip point follows theirs
 xrf vtrim vmid vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ 3.6 kohm, sets the step on gb with xrfeed
 xrtap vtap vmid vss sky130_fd_pr__res_high_po w=0.35 l=1.2 $ 2.2 kohm, sets the opposite step on ga
 
 * INPUT INVERTERS
 xinap pa ga vdd vdd sky130_fd_pr__pfet_01v8 w=3.1 l=0.15 nf=2 ad=0.45 as=0.9 pd=3.68 ps=7.36 $ same as xinbp, so both buffer outputs see the same load
-xinan pa ga vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xinan pa ga vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ lvt: with the standard NMOS the two thresholds add to within 0.04 V of the supply at ss, 1.71 V and -40 C
 xinbp pb gb vdd vdd sky130_fd_pr__pfet_01v8 w=3.1 l=0.15 nf=2 ad=0.45 as=0.9 pd=3.68 ps=7.36 $ same as xinap
-xinbn pb gb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xinbn pb gb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ lvt, as xinan
 
 * KEEPER
 * A weak cross-coupled pair holds pa and pb complementary. Without it the slow corner's

@@ -64,6 +64,29 @@ def test_flop_low_or_moving_reads_zero(tmp_path):
     assert iq_check.read_window(phases(tmp_path / "moving.raw", lead=moving), VDD)[2] == 0
 
 
+def test_read_counts_only_with_every_phase_running(tmp_path):
+    edges, _, lead = iq_check.read_window(phases(tmp_path / "run.raw"), VDD)
+    assert iq_check.clocked_read(edges, lead) == 1
+    # the flop reads I ahead, but clk270 stops: the reading is not a check of the order
+    quiet = 0.15 * (0.5 + 0.5 * np.sin(2 * np.pi * 3.2e9 * TIME))
+    edges, _, lead = iq_check.read_window(phases(tmp_path / "dead.raw", **{"v(clk270)": quiet}), VDD)
+    assert lead == 1 and edges["clk270"] == 0
+    assert iq_check.clocked_read(edges, lead) == 0
+    # clk180 reaches no flop pin, and a stopped clk180 is still a miss
+    edges, _, lead = iq_check.read_window(phases(tmp_path / "dead180.raw", **{"v(clk180)": quiet}), VDD)
+    assert iq_check.clocked_read(edges, lead) == 0
+    # four edges in the window: below EDGES_MIN
+    assert iq_check.clocked_read({**edges, "clk180": iq_check.EDGES_MIN - 1}, 1) == 0
+    assert iq_check.clocked_read({**edges, "clk180": iq_check.EDGES_MIN}, 1) == 1
+
+
+def test_read_of_a_flop_reading_q_ahead_is_zero(tmp_path):
+    low = np.zeros_like(TIME)
+    edges, _, lead = iq_check.read_window(phases(tmp_path / "low.raw", lead=low), VDD)
+    assert min(edges.values()) >= iq_check.EDGES_MIN
+    assert iq_check.clocked_read(edges, lead) == 0
+
+
 def test_run_that_stops_early_fails(tmp_path):
     short = TIME < END / 2
     vectors = {"time": TIME[short], **{f"v({name})": np.zeros(short.sum()) for name in iq_check.PHASES},

@@ -569,9 +569,11 @@ module tb_logic;
       check(quench_pulses == 2, $sformatf("%0d quenches, two expected", quench_pulses));
       check(iq_lead === 1'b0, "iq_lead reads 1 with Q ahead");
 
-      // At ss, 1.71 V and -40 C the converters give edges only from about code 44, iq_flop resets
-      // between decisions only up to about code 52, and the trim ends at 63 with the duty still
-      // under 50 %. The flop powers up reading Q ahead.
+      // A plant whose converters give edges only from code 44, whose iq_flop resets between
+      // decisions only up to code 52, and whose trim ends at 63 with the duty still under 50 %, as
+      // the converters with standard input NMOS and the flop without xeq did at ss, 1.71 V and
+      // -40 C (doc/notes/iq-check-trim-code.md). The flop powers up reading Q ahead. The logic must
+      // hold a code inside that window through every check of a first calibration.
       begin_case("ss at -40 C: edges from code 44, flop reset up to code 52, flop powers up reading Q ahead", 97.5);
       tb_plant.edge_code = 44;
       tb_plant.reset_code = 52;

@@ -11,8 +11,9 @@ cml2cmos turns the buffer's differential swing into a rail-to-rail clock and dri
 
 ## Design
 
-- Both buffer outputs come in through 30 fF of MIM to the gates ga and gb of two equal CMOS inverters (2.4 um NMOS, 3.1 um PMOS). Each inverter therefore switches about the mean of its buffer output, whatever the buffer's common mode (cml2cmos-threshold-reference.md). About 0.8 of the buffer swing reaches the gates.
-- The trim amplifier is an inverter (1.8 um NMOS, 2.6 um PMOS) whose input sits at its own trip point through 3.6 kohm of feedback. Its output vtrim biases gb through 6.5 kohm, so gb rests at the trip point of an inverter like xinbn and xinbp.
+- Both buffer outputs come in through 30 fF of MIM to the gates ga and gb of two equal CMOS inverters (2.4 um lvt NMOS, 3.1 um PMOS). Each inverter therefore switches about the mean of its buffer output, whatever the buffer's common mode (cml2cmos-threshold-reference.md). About 0.8 of the buffer swing reaches the gates. With standard NMOS the two thresholds added up to within 0.04 V of the supply at ss, 1.71 V and -40 °C, where the converter lost its short pulses and its duty spread widely with mismatch (crossing-cml2cmos.md, iq-check-cold-mismatch.md).
+- At DC the inverters rest at their trip points and the keeper makes pa and pb a latch (cml2cmos-dc-latch.md). Every deck that holds a converter starts that latch with `.ic`, pa at vdd and pb at 0.
+- The trim amplifier is an inverter (1.8 um lvt NMOS, 2.6 um PMOS) whose input sits at its own trip point through 3.6 kohm of feedback. Its output vtrim biases gb through 6.5 kohm, so gb rests at the trip point of an inverter like xinbn and xinbp.
 - The trim bits drive a ladder of 12.5 kohm units whose common node sits at vdd·code/63 (cml2cmos-ladder-dnl.md). A 63 kohm feed resistor carries its current into the amplifier's input through a 2.2 kohm tap. A higher code lowers vtrim, so gb spends longer below the trip point, pb is high for longer and the duty rises. The step is a resistor ratio times vdd/63, which the buffer's slope turns into time, so it moves far less over corners than the first converter's current into pb (cml2cmos-trim-step-corners.md).
 - ga takes its bias from the tap, which rises as vtrim falls by about two thirds as much. pa then moves the other way, and the weak keeper between pa and pb carries that into pb. This keeps the pulse centre still over the trim range (cml2cmos-trim-centre.md).
 - pb drives a two-stage driver (2.5/5 um, then 7/18 um) into the phase load of about 70 fF.

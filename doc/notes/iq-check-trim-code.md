@@ -51,6 +51,6 @@ All from commit 62a6ac0 on 2026-12-22, extracted core, one thread each.
 | logic bench (runs/logic.tt.md) | 2314 checks, failures 0 | 37 s |
 | iq_check with eight mismatch samples at tt and fast (`--samples 8`), and at slow with code 48 in a scratch copy | lead_min 1 in every sample | about 150 s each |
 
-## Left open
+## Left open, then mended
 
-With the eight mismatch samples at slow moved to -40 C, iq_lead reads 1 in only one sample (runs/iq_check.slow_cold.txt). Three samples have a phase without edges in the read window, and clk0 is high 18 to 46 % of the cycle in band 8. clk0's duty spreads by 9.2 % one sigma in band 8 there, against 0.7 to 2.8 % at tt, slow and fast, as the input inverters' threshold mismatch is large against the 0.04 V of overdrive they have at this crossing (crossing-cml2cmos.md). In band 0 of the nominal run clk270 falls 44 ps and clk90 rises 79 ps after clk0 rises. In samples 1, 2, 3 and 6, which keep their edges there and read 0, clk270 falls between 2 ps before and 49 ps after clk0 rises and clk90 rises 44 to 67 ps after it, so the flop's inputs reverse sooner after its clock edge (band 0 waveforms of the run, read at the second-last rising edge of clk0). No single code serves every sample. This is the converters' miss at the crossing (crossing_cml2cmos_ss_cold) showing up in the check, and it stays on the pending list as iq_check_lead_cold_mismatch.
+With the eight mismatch samples at slow moved to -40 C, iq_lead read 1 in only one sample (runs/iq_check.slow_cold.txt of commit 62a6ac0), and three samples had a phase without edges. No single code served every sample. The cause lay in the converters' input inverters and in iq_flop's reset, and both were mended later (iq-check-cold-mismatch.md).

@@ -9,13 +9,13 @@ iq_flop hangs its clock pin on clk0 alone, which delayed clk0 by 1.83 ps (2.1°)
 
 ## Design
 
-The charge a gate draws between two settled states depends only on its terminal voltages in those states, because the kit's MOSFET model conserves charge. The dummy therefore copies the five iq_flop devices whose gates sit on clk (xtail and the four reset PMOS, same sizes and junction areas) and gives their drains the levels they settle to in iq_flop:
+The charge a gate draws between two settled states depends only on its terminal voltages in those states, because the kit's MOSFET model conserves charge. The dummy therefore copies the six iq_flop devices whose gates sit on clk (xtail, the four reset PMOS and the equaliser xeq, same sizes and junction areas) and gives their drains the levels they settle to in iq_flop:
 
 - rn, xp and xn are pulled to vdd while clk is low and fall to vss while it is high. In the dummy one node (sense) stands for all three, and a copy of the 1 um input device with its gate at vdd discharges it into tail.
-- rp, the losing side for I ahead, stays at vdd, so the fourth reset device has its drain on vdd. With Q ahead rn and rp swap roles, and since xrsn and xrsp are the same size the pin charge does not change.
+- rp, the losing side for I ahead, stays at vdd, so the fourth reset device has its drain on vdd, and the copy of xeq lies between sense and vdd. With Q ahead rn and rp swap roles, and since xrsn and xrsp are the same size and xeq is symmetric the pin charge does not change.
 - tail rises to about a threshold below vdd while clk is low, through the always-on input device, as it does through the input and keeper devices in iq_flop.
 
-The cell has 6 MOSFETs, against 27 in iq_flop. netlists/donq.spice places one on each of clk90, clk180 and clk270 (xiqdum90, xiqdum180, xiqdum270), which adds 18 MOSFETs to the top level.
+The cell has 7 MOSFETs, against 28 in iq_flop. netlists/donq.spice places one on each of clk90, clk180 and clk270 (xiqdum90, xiqdum180, xiqdum270), which adds 21 MOSFETs to the top level.
 
 ## Results
 
