@@ -217,10 +217,8 @@ the oscillator at fast and tt.
      - Blocks quad_err
      - iq_dummy, an equal clock pin, on clk90, clk180 and clk270.
      - iq_dummy bench: charge ratio 1.009, 1.034 and 1.002 (row iq_dummy_charge). qbuf bench
-       with eight seeds: 4.35, 5.22 and 3.37 degrees at tt, slow and fast. quad_err is missed
-       at slow in one case of 32, from device mismatch in the converters; a widened converter
-       met it but stopped the operating point at fast (doc/notes/qbuf-converter-mismatch.md,
-       doc/notes/cml2cmos-widened-operating-point.md).
+       with eight seeds on the extracted core: at most 3.90 degrees at slow since the converters'
+       lvt input NMOS (CI run in runs/signoff.ci.txt).
    * - 19
      - Twice the oscillation frequency crossed the tail pair's odd-mode resonance (6.4 GHz), so
        12 of 16 bands at fast tuned backwards over part of the range.
@@ -432,8 +430,8 @@ with the run that covers it, or left open with its reason.
      - iq_flop's d and dref inputs delay clk90 and clk270 by about 0.5 ps at slow against the
        0.3 ps estimated. iq_dummy balances the clock pins only (qbuf-converter-mismatch.md).
      - Adds to quad_err at slow
-     - None yet. An equal input load on clk0 and clk180 needs a dummy data cell in every bench's
-       phase loads. quad_err stays on the pending list with its attempts.
+     - None. An equal input load on clk0 and clk180 would need a dummy data cell in every
+       bench's phase loads. quad_err holds at every corner since the converters' lvt input NMOS.
      - qbuf bench (quad_err)
    * - 32
      - The varactors and other load put C2 at 1.43 to 1.84 pF against the 0.9 pF planned, and
@@ -540,11 +538,10 @@ so the three cases at ss and -40 C below had not been run before.
        the supply. clk0 has no edge at trim codes 0 and 16 and reaches 48.9 % at code 63, so the
        duty trim can't reach 50 % there (crossing-cml2cmos.md).
      - Blocks duty_trimmed at ss, -40 C
-     - Not mended. Three attempts with lvt input NMOS trimmed to 50 % there but were withdrawn
-       for the whole IP's operating point or the quad error (crossing-cml2cmos.md). Listed on
-       signoff/pending and in the datasheet's rows not met.
-     - cml2cmos bench at ss_cold (runs/crossings.md); the datasheet line by
-       tests/test_datasheet.py
+     - Closed. lvt input NMOS, with each converter's keeper latch pinned by .ic in every deck,
+       since at their first try they stalled the operating point of the qbuf deck at fast
+       (crossing-cml2cmos.md, iq-check-cold-mismatch.md).
+     - cml2cmos and duty benches at ss_cold (runs/crossings.md)
    * - 42
      - At ss with res and cap low the core's coverage margin falls to 6.8 MHz (162.0 MHz at tt),
        because the bottom of the window rises to 3.043 GHz.
@@ -557,6 +554,12 @@ so the three cases at ss and -40 C below had not been run before.
      - Can fail calibration
      - Trims held at code 48 until the first trim (iq-check-trim-code.md).
      - iq_check rows, logic bench
+   * - 46
+     - With mismatch there the check misread in 7 of 8 samples: converters stopped phases and
+       iq_flop kept its last decision.
+     - Can fail calibration
+     - lvt converter input NMOS, equaliser xeq in iq_flop (iq-check-cold-mismatch.md).
+     - iq_check_lead_cold_mismatch; iq_check, eight samples, every corner and crossing
 
 CI run time
 -----------

@@ -34,7 +34,7 @@ xrsn rn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 xrsp rp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xrsxp xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xrsxn xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xeq rn clk rp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ joins rn and rp while clk is low, so each evaluation starts balanced where the reset has not brought both to vdd (ss and -40 C)
+xeq rn clk rp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ joins rn and rp while clk is low, so each evaluation starts balanced where the reset has not brought both to vdd (ss and -40 C); minimum width, as 0.84 um slowed the decision at slow by a further 5 ps
 
 * OUTPUT INVERTERS
 xbnp rnb rn vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ high threshold, rnb rises before rn is fully down

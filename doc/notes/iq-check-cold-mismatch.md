@@ -35,6 +35,6 @@ The lvt converters stalled the qbuf bench at fast again, as in crossing-cml2cmos
 ## Fix
 
 - cml2cmos: xinan, xinbn and xrepn are nfet_01v8_lvt, same sizes.
-- iq_flop: xeq, a 0.84 um PMOS between rn and rp, on while clk is low. iq_dummy carries a copy, so the clock pins of the four phases stay alike.
+- iq_flop: xeq, a minimum PMOS (0.42 um) between rn and rp, on while clk is low. iq_dummy carries a copy, so the clock pins of the four phases stay alike. The attempts above used 0.84 um. In the iq_flop bench at slow that took the decision time from 123 to 140 ps and split the sampling points found from q low and q high to +16.9 and -11.8 ps (+9.2 and +6.2 ps before). At 0.42 um they read 135 ps and +14.0 and -6.8 ps, and the iq_check bench at slow moved to -40 C with the eight samples read I ahead in all nine runs at code 48 and at code 63.
 - Every deck with converters pins each keeper latch with `.ic`, as above.
 - iq_check_lead_cold_mismatch now reads read_min, which is 1 only where the flop reads I ahead and every phase has five rising edges in both checks, so a sample with a stopped phase counts as a miss.

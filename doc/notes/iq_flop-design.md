@@ -13,7 +13,7 @@ iq_flop tells the logic whether I leads Q. It samples d = clk270 against dref = 
 ## Design
 
 - The sense stage is a StrongARM with a 2 um tail, a 1 um input pair and 0.84 um cross-coupled pairs. At 3.2 GHz it has 156 ps to decide and 156 ps to reset, and 0.84 um PMOS reset all four internal nodes in that time at ss and 125 °C.
-- A 0.84 um PMOS (xeq) joins rn and rp while clk is low. At ss, 1.71 V and -40 °C the reset PMOS bring the losing side of the last decision back only to about 1.5 V in a 156 ps low time, and without xeq that imbalance decided the next evaluation whatever the inputs (iq-check-cold-mismatch.md).
+- A minimum PMOS (xeq, 0.42 um) joins rn and rp while clk is low. At ss, 1.71 V and -40 °C the reset PMOS bring the losing side of the last decision back only to about 1.5 V in a 156 ps low time, and without xeq that imbalance decided the next evaluation whatever the inputs (iq-check-cold-mismatch.md).
 - Each input passes a minimum inverter and drives the far side of the pair. A plain StrongARM starts to decide only once clk0 has risen well past vdd/2 and released the reset devices, so it sampled some 45 ps after the edge. The inverter delays the inputs by about the same time and brings the sampling point to within a few picoseconds of the edge (iq_flop-late-sampling.md).
 - The inputs cross again soon after the decision and turn off the winning input device. Two keepers, each gated by the losing side, hold the winning side down so that rn or rp always reaches the rail (iq_flop-weak-capture.md).
 - rn and rp drive inverters with a high threshold, and these set an SR latch of two weak inverters through 2 um pull-downs. The latch holds q between edges and loads rn and rp the same whatever it holds.
