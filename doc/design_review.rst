@@ -216,9 +216,9 @@ the oscillator at fast and tt.
        lines passes 5 degrees.
      - Blocks quad_err
      - iq_dummy, an equal clock pin, on clk90, clk180 and clk270.
-     - iq_dummy bench: charge ratio 1.009, 1.034 and 1.002 (row iq_dummy_charge). qbuf bench
-       with eight seeds on the extracted core: at most 3.90 degrees at slow since the converters'
-       lvt input NMOS (CI run in runs/signoff.ci.txt).
+     - iq_dummy bench: charge ratio 1.011, 1.032 and 1.003 (row iq_dummy_charge). qbuf bench
+       with eight seeds on the extracted core: at most 3.89 degrees at slow since the converters'
+       lvt input NMOS (runs/qbuf.slow.txt).
    * - 19
      - Twice the oscillation frequency crossed the tail pair's odd-mode resonance (6.4 GHz), so
        12 of 16 bands at fast tuned backwards over part of the range.
@@ -541,7 +541,8 @@ so the three cases at ss and -40 C below had not been run before.
      - Closed. lvt input NMOS, with each converter's keeper latch pinned by .ic in every deck,
        since at their first try they stalled the operating point of the qbuf deck at fast
        (crossing-cml2cmos.md, iq-check-cold-mismatch.md).
-     - cml2cmos and duty benches at ss_cold (runs/crossings.md)
+     - cml2cmos bench at ss_cold (runs/crossings.md), duty bench at ss_cold
+       (runs/duty.ss_cold.txt)
    * - 42
      - At ss with res and cap low the core's coverage margin falls to 6.8 MHz (162.0 MHz at tt),
        because the bottom of the window rises to 3.043 GHz.

@@ -222,9 +222,9 @@ and after lock. When iq_lead reads 0 the sequencer quenches the core with vco_en
 third reading of 0 sets cal_fail.
 
 The trims hold code 48 from reset until the first duty trim, so every check of a first
-calibration runs at that code. There each phase is high 38.8 to 58.1 % of the cycle in both
+calibration runs at that code. There each phase is high 38.9 to 58.1 % of the cycle in both
 checks, at every corner and crossing and over the eight fixed-seed mismatch samples, and iq_flop
-reads I ahead in every run (doc/notes/iq-check-cold-mismatch.md). Lower codes shorten the pulses
+reads I ahead in every run (runs/iq_check.samples.txt, doc/notes/iq-check-cold-mismatch.md). Lower codes shorten the pulses
 at ss, 1.71 V and -40 C, where they are shortest, and higher codes lengthen them at 125 C. The
 iq_check bench runs both checks at the code and band that the logic holds (runs/iq_check.*.txt).
 A later calibration runs its checks at the codes of the last trim, with the oscillator's order

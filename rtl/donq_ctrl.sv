@@ -42,9 +42,9 @@ module donq_ctrl (
   assign ref_rst_n = reset_sync[1];
 
   // Trim code from reset until the first duty trim, which every I-lead check of a first
-  // calibration reads at. At code 48 each phase is high 38.8 to 58.1 % of the cycle in both
+  // calibration reads at. At code 48 each phase is high 38.9 to 58.1 % of the cycle in both
   // checks at every corner and crossing, over the fixed-seed mismatch samples, and iq_flop reads
-  // I ahead in each (doc/notes/iq-check-cold-mismatch.md). Lower codes shorten the pulses at ss
+  // I ahead in each (runs/iq_check.samples.txt). Lower codes shorten the pulses at ss
   // and -40 C, where they are shortest, and higher codes lengthen them at 125 C.
   localparam logic [5:0] HOLD_CODE = 6'd48;
 

@@ -16,7 +16,7 @@ donq is a 3.2 GHz four-phase clock PLL for the quarter-rate transmitter of a 12.
 
 ## Results
 
-Every figure below is from a run recorded in runs/. "Extracted" means that the bench held the drawn oscillator core as extracted by Magic (capacitance only, layout/qvco_core.tcl), with the other blocks as hand-written netlists with estimated wire loads. "Schematic" means hand-written netlists only. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. The table's figures come from `signoff run --release` of both configurations on a clean clone of commit 77710b4 (runs/signoff.release.record.txt) and, for the I-lead check and the iq bench at code 48, from runs/iq_check.*.txt and runs/iq.*.txt. The CI run of commit 47e1722 (runs/signoff.ci.txt, every item, and runs/cpu.ci.txt), on a clean clone with an empty HOME under `taskset -c 0,1`, passed in 84 min 49 s with 159.5 CPU-minutes of simulation and 6.0 of the flow. It gave the same value as the release run for every row the two share except the flow's slack, and the same iq_check and iq_order values as those records. The column "before extraction" gives the same figure on the schematic core, from the CI run of commit 7044ad1 (runs/signoff.schematic.csv).
+Every figure below is from a run recorded in runs/. "Extracted" means that the bench held the drawn oscillator core as extracted by Magic (capacitance only, layout/qvco_core.tcl), with the other blocks as hand-written netlists with estimated wire loads. "Schematic" means hand-written netlists only. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. The table's figures come from `signoff run --release` of both configurations on a clean clone of commit 77710b4 (runs/signoff.release.record.txt), except those of the benches that hold the converters or iq_flop, which changed with the converters' lvt input NMOS and iq_flop's equaliser: the loop bench's rows, quad_err, the duty rows, iq_order and the I-lead check come from runs of commit db4ddda (runs/loop.*.txt, runs/qbuf.*.txt, runs/duty.*.txt, runs/iq.*.txt, runs/iq_check.*.txt). For those rows the column "before extraction" still holds the earlier converters and flop. The CI run of commit 47e1722 (runs/signoff.ci.txt, every item, and runs/cpu.ci.txt), on a clean clone with an empty HOME under `taskset -c 0,1`, passed in 84 min 49 s with 159.5 CPU-minutes of simulation and 6.0 of the flow. It gave the same value as the release run for every row the two share except the flow's slack, and the same iq_check and iq_order values as those records. The column "before extraction" gives the same figure on the schematic core, from the CI run of commit 7044ad1 (runs/signoff.schematic.csv).
 
 | Figure (row) | tt | slow | fast | Before extraction, tt / slow / fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
@@ -35,19 +35,19 @@ Every figure below is from a run recorded in runs/. "Extracted" means that the b
 | lock_time_us, worst of 95.3 MHz, 100 MHz and a band boundary (lock_time) | 22.789 | 22.789 | 22.202 | 22.778 / 22.778 / 22.283 | at most 40 | runs/signoff.release.record.txt | model |
 | lock_bit_early (lock_bit_first) | 0 | 0 | 0 | 0 / 0 / 0 | 0 | runs/signoff.release.record.txt | model |
 | jitter_ps, 10 kHz to 40 MHz (jitter) | 0.906 | | | 0.323 | at most 1.5 (stretch 1.2) | runs/signoff.release.record.txt | estimate from the extracted core |
-| settle_hold_cycles (lock_settle) | 105 | 132 | 116 | 104 / 134 / 70 | at least 30 | runs/signoff.release.record.txt | model and extracted |
-| tr_count_err (lock_tr_count) | 0 | 0 | 0 | 0 / 0 / 0 | 0 | runs/signoff.release.record.txt | extracted |
-| tr_phase_shrink_pct (lock_tr_sign) | 48.09 | 59.94 | 70.41 | 53.36 / 66.57 / 47.69 | at least 5 | runs/signoff.release.record.txt | extracted |
-| step_agree_err_pct (model_agree) | 3.95 | 0.42 | 3.50 | 2.57 / 3.33 / 0.39 | at most 20 | runs/signoff.release.record.txt | model against extracted |
-| power_mw, whole deck with the phase loads (power) | 25.81 | 20.62 | 32.76 | 25.82 / 20.63 / 32.46 | at most 50 | runs/signoff.release.record.txt | extracted |
+| settle_hold_cycles (lock_settle) | 105 | 132 | 116 | 104 / 134 / 70 | at least 30 | runs/loop.*.txt | model and extracted |
+| tr_count_err (lock_tr_count) | 0 | 0 | 0 | 0 / 0 / 0 | 0 | runs/loop.*.txt | extracted |
+| tr_phase_shrink_pct (lock_tr_sign) | 47.65 | 59.76 | 69.87 | 53.36 / 66.57 / 47.69 | at least 5 | runs/loop.*.txt | extracted |
+| step_agree_err_pct (model_agree) | 4.42 | 0.48 | 4.00 | 2.57 / 3.33 / 0.39 | at most 20 | runs/loop.*.txt | model against extracted |
+| power_mw, whole deck with the phase loads (power) | 26.20 | 20.92 | 33.46 | 25.82 / 20.63 / 32.46 | at most 50 | runs/loop.*.txt | extracted |
 | hold_cycles, all-transistor loop at 96 MHz in band 8, 0.85 us run (lock_tt) | 43 | | | 72 (97.5 MHz, band 8) | at least 30 | runs/signoff.release.record.txt | extracted |
-| quad_err_deg, eight seeds (quad_err) | 4.72 | 6.04, missed | 3.13 | 4.35 / 5.22 / 3.37 | at most 5 (stretch 3) | runs/signoff.release.record.txt | extracted |
-| duty_trim_pct, eight seeds, four phases (duty_trimmed) | 49.53 to 50.52 | 49.35 to 50.46 | 49.67 to 50.70 | 49.64 to 50.64 / 49.35 to 50.47 / 49.71 to 50.62 | 49 to 51 | runs/signoff.release.record.txt | extracted |
-| duty_raw_pct (duty_untrimmed, printed) | 47.38 to 52.36 | 40.75 to 51.29 | 48.65 to 51.71 | 47.41 to 52.24 / 40.80 to 51.31 / 48.58 to 51.48 | | runs/signoff.release.record.txt | extracted |
+| quad_err_deg, eight seeds (quad_err) | 3.14 | 3.89 | 2.42 | 4.35 / 5.22 / 3.37 | at most 5 (stretch 3) | runs/qbuf.*.txt | extracted |
+| duty_trim_pct, eight seeds, four phases (duty_trimmed) | 49.61 to 50.50 | 49.31 to 50.60 | 49.71 to 50.71 | 49.64 to 50.64 / 49.35 to 50.47 / 49.71 to 50.62 | 49 to 51 | runs/duty.*.txt | extracted |
+| duty_raw_pct (duty_untrimmed, printed) | 48.51 to 52.18 | 44.16 to 51.32 | 49.45 to 51.76 | 47.41 to 52.24 / 40.80 to 51.31 / 48.58 to 51.48 | | runs/duty.*.txt | extracted |
 | wrong_order_starts, converters at code 48 (iq_order) | 0 | 0 | 0 | 0 / 0 / 0, at code 32 | 0 | runs/iq.*.txt | extracted |
 | edges_min, fewest rising edges of a phase in the I-lead check at the logic's band and codes, slow also at -40 C (iq_check_edges, iq_check_edges_cold) | 6 | 5, and 6 at -40 C | 6 | | at least 5 | runs/iq_check.*.txt | extracted |
 | lead_min, iq_flop reading from a Q-leads start in the same runs (iq_check_lead, iq_check_lead_cold) | 1 | 1, and 1 at -40 C | 1 | | at least 1 | runs/iq_check.*.txt | extracted |
-| lead_min at slow moved to -40 C, eight mismatch samples (iq_check_lead_cold_mismatch) | | 0 in 7 samples, missed | | | at least 1 | runs/iq_check.slow_cold.txt | extracted |
+| read_min at slow moved to -40 C, eight mismatch samples: I ahead in both checks with every phase running (iq_check_lead_cold_mismatch) | | 1 in every sample | | | at least 1 | runs/iq_check.slow_cold.txt | extracted |
 | ref_spur_dbc (spur) | -91.4 | -89.9 | -93.8 | -89.4 / -87.7 / -90.3 | at most -42 | runs/signoff.release.record.txt | extracted |
 | logic testbench failures, unknown outputs after reset (logic_bench, logic_reset) | 0, 0 | | | 0, 0 | 0, 0 | runs/signoff.release.record.txt | model |
 | pump up/down mismatch, worst code and output level (cp_match) | 1.01 % | 1.24 % | 1.30 % | same | at most 3 % | runs/cp.*.txt | schematic |
@@ -114,15 +114,15 @@ The project needs ngspice 45, OpenVAF, Verilator 5, Icarus Verilog, Magic 8.3 wi
 
 ## Status
 
-Every leaf block is hand-written transistors, the logic is synthesisable SystemVerilog, and the loop is judged at tt, slow and fast by the fitted model, the transistor loop bench and the block benches. The oscillator core is drawn and every bench that holds it simulates its extraction. `signoff run signoff/qvco_core.toml` ends with SIGNOFF OPEN. `signoff run signoff/donq.toml` ends with SIGNOFF OPEN, every row that fails being on the pending list. With `--release` both configurations end with SIGNOFF FAIL (runs/signoff.release.txt), since a release lets no pending row stand: quad_err, a locked row, is missed at slow, and win_overlap and win_high_layout carry no out_of_reach records. The last CI run (47e1722) used 159.5 CPU-minutes of simulation against the budget of 240, and took 85 minutes on two cores, over the 30 minutes that CI aims at (doc/design_review.rst, CI run time).
+Every leaf block is hand-written transistors, the logic is synthesisable SystemVerilog, and the loop is judged at tt, slow and fast by the fitted model, the transistor loop bench and the block benches. The oscillator core is drawn and every bench that holds it simulates its extraction. `signoff run signoff/qvco_core.toml` ends with SIGNOFF OPEN. `signoff run signoff/donq.toml` ends with SIGNOFF OPEN, every row that fails being on the pending list. The last release run (77710b4, runs/signoff.release.txt) ended with SIGNOFF FAIL for both configurations, since a release lets no pending row stand: quad_err, a locked row, was then missed at slow, and win_overlap and win_high_layout carry no out_of_reach records. quad_err now holds, and the two window rows still stand on the pending list, so a release run still fails. The last CI run (47e1722) used 159.5 CPU-minutes of simulation against the budget of 240, and took 85 minutes on two cores, over the 30 minutes that CI aims at (doc/design_review.rst, CI run time).
 
-- Missed: quad_err at slow, 6.04 degrees on the extracted core (5.22 on the schematic), from device mismatch in the converters (doc/notes/qbuf-converter-mismatch.md, attempts A to D). A converter with twice the input devices met it in scratch runs but stopped the operating point of several decks at fast (doc/notes/cml2cmos-widened-operating-point.md, cml2cmos-dc-latch.md). quad_err_stretch is missed at every corner.
+- quad_err holds at every corner with the eight mismatch samples: 3.14, 3.89 and 2.42 degrees at tt, slow and fast (runs/qbuf.*.txt), since the converters' input NMOS are lvt (doc/notes/iq-check-cold-mismatch.md). quad_err_stretch (3 degrees) is missed at tt and slow.
 - Missed on the extracted core: win_overlap at fast (0.098 against 0.15, after three attempts) and win_high_layout at slow (3.219 GHz against the 3.30 GHz that budgeted the schematic for the wiring). band_overlap, band_low, band_high, win_low and win_high hold at every corner.
-- Corner crossings (runs/crossings.md, schematic except the core, not part of CI): at ss, 1.71 V and -40 C the divider stopped, the detector did not re-arm, the converters can't trim the duty to 50 % and the low vctrl monitor was read before it had decided. The divider's master keepers are now clocked and the detector's arming keepers let go while their input is low, so both hold at every crossing, and the rows div8_first_period_cold, pfd_rearm_cold and monitor_decision judge the slow corner at -40 C in CI. The converters' case is on the pending list and in the datasheet's rows not met after three attempts: lvt input NMOS trimmed the duty at the crossing but stalled the operating point of the qbuf deck at fast (doc/notes/crossing-cml2cmos.md). Every block holds its rows at the other three crossings.
-- The I-lead checks of a first calibration run with the trims at code 48, because at ss, 1.71 V and -40 C the converters give no edge at the lower codes, and above about code 52 clk0 is low too briefly for iq_flop to reset (doc/notes/iq-check-trim-code.md). The iq_check bench runs both checks at the band and codes that the logic holds, and its rows hold at tt, slow, fast, slow at -40 C and every crossing. With the eight mismatch samples at slow and -40 C the flop reads the order in only one sample, from the converters' spread there, and that row is on the pending list.
-- quad_err, win_overlap and win_high_layout are on the pending list as out of reach, each with three recorded attempts and its best figure.
+- Corner crossings (runs/crossings.md, schematic except the core, not part of CI): at ss, 1.71 V and -40 C the divider stopped, the detector did not re-arm, the converters can't trim the duty to 50 % and the low vctrl monitor was read before it had decided. The divider's master keepers are now clocked and the detector's arming keepers let go while their input is low, so both hold at every crossing, and the rows div8_first_period_cold, pfd_rearm_cold and monitor_decision judge the slow corner at -40 C in CI. The converters' input NMOS are now lvt, with each converter's keeper latch started by `.ic` in every deck, so at ss, 1.71 V and -40 C they keep their edges at every code and the duty bench trims the four phases to 50.25 to 50.52 % (runs/duty.ss_cold.txt; doc/notes/crossing-cml2cmos.md). Every block holds its rows at the other three crossings.
+- The I-lead checks of a first calibration run with the trims at code 48, where each phase is high 38.9 to 58.1 % of the cycle at every corner and crossing. With the eight mismatch samples at every corner and crossing iq_flop reads I ahead in both checks, with every phase running (runs/iq_check.samples.txt). Before the converters' lvt input NMOS and iq_flop's equaliser, a part at ss, 1.71 V and -40 C misread in 7 of 8 samples and ended its cold start in cal_fail (doc/notes/iq-check-cold-mismatch.md).
+- win_overlap and win_high_layout are on the pending list as out of reach, each with three recorded attempts and its best figure.
 - signoff/qvco_core.toml ends with SIGNOFF OPEN: DRC is open on one rule, licon.16, which Magic's full rules mark on every varactor gate and on a lone varactor from the kit's own generator too. The KLayout deck is clean, and LVS, PEX, core_coverage and the gate_contact fault pass.
-- Known weaknesses, each in doc/design_review.rst with its reason and run: the divider runs free from start-up, C2 is 1.4 to 1.8 pF with the varactor load against 0.9 pF planned, the converters' trim step is 0.40 % at slow, tloop holds 875 kit devices, and the generic res_high_po model is noiseless. vctrl_ref's window scales with vdd, so the rows win_low_accepted and win_high_accepted judge coverage inside the window that the logic accepts at each corner.
+- Known weaknesses, each in doc/design_review.rst with its reason and run: the divider runs free from start-up, C2 is 1.4 to 1.8 pF with the varactor load against 0.9 pF planned, the converters' trim step is 0.29 % at slow, tloop holds 875 kit devices, and the generic res_high_po model is noiseless. vctrl_ref's window scales with vdd, so the rows win_low_accepted and win_high_accepted judge coverage inside the window that the logic accepts at each corner.
 
 signoff/pending lists every open item with its reason, and doc/design_review.rst keeps the review table. The design notes in doc/notes/ record each failure met and its fix. doc/logic.rst describes the logic.
 

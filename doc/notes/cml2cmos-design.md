@@ -23,24 +23,26 @@ The cell has 14 MOSFETs, 26 resistors and 2 MIM capacitors.
 
 ## Results
 
-From runs/cml2cmos.tt.txt, runs/cml2cmos.slow.txt and runs/cml2cmos.fast.txt (schematic). The buffer is driven with the oscillator's tank waveform at tt as the duty bench read it (mean 0.626 V, 0.658 V on each node, 0.151 V of second harmonic) at every corner. The converter under test makes clk0, loaded by three clkinv_2, 40 fF of wire, a duty_det and the iq_flop clock pin, and shares the buffer with clk180 and the divider's converter, both at code 32.
+From runs/cml2cmos.tt.txt, runs/cml2cmos.slow.txt and runs/cml2cmos.fast.txt (schematic, commit db4ddda). The buffer is driven with the oscillator's tank waveform at tt as the duty bench read it (mean 0.626 V, 0.658 V on each node, 0.151 V of second harmonic) at every corner. The converter under test makes clk0, loaded by three clkinv_2, 40 fF of wire, a duty_det and the iq_flop clock pin, and shares the buffer with clk180 and the divider's converter, both at code 32.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Duty at code 0 | 43.35 % | 24.87 % | 46.05 % |
-| Duty at code 32 | 50.04 % | 46.92 % | 50.39 % |
-| Duty at code 63 | 56.16 % | 57.96 % | 54.50 % |
-| Step, code 31 to 32 and 32 to 33 | 0.199, 0.198 % | 0.402, 0.397 % | 0.132, 0.132 % |
-| Pulse-centre shift, code 0 to 63 | -0.02 ps | 6.92 ps | -0.57 ps |
-| Pulse-centre shift, code 16 to 48 | 0.01 ps | 1.27 ps | -0.27 ps |
-| Delay, buffer crossing to clk0 at vdd/2, rise and fall | 149.1, 149.2 ps | 185.7, 175.7 ps | 118.3, 119.5 ps |
-| Rise and fall, 10 to 90 % | 55.2, 49.6 ps | 71.5, 66.7 ps | 45.3, 40.1 ps |
-| Mean of clk0 less its crossing duty (edge_offset_pct) | -0.557 % | -0.595 % | -0.599 % |
-| Power, loads charged through it | 1.53 mW | 1.34 mW | 1.75 mW |
-| clk180's centre less half a cycle after clk0's (skew180_ps) | -1.62 ps | -1.75 ps | -1.53 ps |
+| Duty at code 0 | 45.31 % | 37.22 % | 47.18 % |
+| Duty at code 32 | 50.61 % | 48.55 % | 50.73 % |
+| Duty at code 63 | 55.61 % | 57.14 % | 54.15 % |
+| Step, code 31 to 32 and 32 to 33 | 0.161, 0.161 % | 0.292, 0.290 % | 0.109, 0.110 % |
+| Pulse-centre shift, code 0 to 63 | 0.38 ps | 2.69 ps | -0.11 ps |
+| Pulse-centre shift, code 16 to 48 | 0.20 ps | 1.05 ps | -0.04 ps |
+| Delay, buffer crossing to clk0 at vdd/2, rise and fall | 137.2, 139.0 ps | 172.5, 167.6 ps | 107.4, 109.7 ps |
+| Rise and fall, 10 to 90 % | 55.3, 49.8 ps | 69.9, 66.8 ps | 45.3, 40.3 ps |
+| Mean of clk0 less its crossing duty (edge_offset_pct) | -0.563 % | -0.539 % | -0.618 % |
+| Power, loads charged through it | 1.60 mW | 1.39 mW | 1.87 mW |
+| clk180's centre less half a cycle after clk0's (skew180_ps) | -1.78 ps | -1.88 ps | -1.68 ps |
 
-At slow the three stages stretch a duty error, so the step is twice that of tt and the lowest codes fall away steeply. The slow corner's duty at code 32 lies below 50 %, so its trim works in the upper half, where the centre moves 1.3 ps over 32 codes. skew180_ps comes from the iq_flop clock pin on clk0 alone, which the top level balances with iq_dummy on the other phases (loads-phase.md).
+At the ss_cold crossing (ss, 1.71 V, -40 C) the duty bench trims the four phases to 50.25 to 50.52 % at codes 59 to 61 (runs/duty.ss_cold.txt, nominal devices), and the cml2cmos bench there is in runs/crossings.md.
 
-In the qbuf bench the converters' mismatch adds 1.8 to 2.1° one sigma to a quadrature pair at tt, 2.4 to 2.8° at slow and 1.2 to 1.4° at fast, against the 1.5° share, and quad_err is missed at slow in one case of 32 (qbuf-converter-mismatch.md).
+At slow the three stages stretch a duty error, so the step is nearly twice that of tt and the lowest codes fall away. The slow corner's duty at code 32 lies below 50 %, so its trim works in the upper half, where the centre moves about 1 ps over 32 codes. skew180_ps comes from the iq_flop clock pin on clk0 alone, which the top level balances with iq_dummy on the other phases (loads-phase.md).
 
-At tt the six converters take 9.2 mW, which with the two buffers' 4.8 mW is inside the 6 mW and 12 mW kept for CML and for converters and drivers.
+In the qbuf bench with the eight mismatch samples quad_err reaches 3.14° at tt, 3.89° at slow and 2.42° at fast (runs/qbuf.*.txt). With standard input NMOS it had reached 6.04° at slow, which qbuf-converter-mismatch.md traces to the converters' mismatch; the lvt NMOS have a smaller threshold spread for their area and more overdrive.
+
+At tt the six converters take about 9.6 mW, which with the two buffers' 4.8 mW is inside the 6 mW and 12 mW kept for CML and for converters and drivers.

@@ -1,6 +1,6 @@
 # cml2cmos loses its output at ss and -40 C
 
-At the ss_cold crossing (ss, 1.71 V, -40 C, res and cap high) the converter does not make a rail-to-rail 3.2 GHz clock at the lower trim codes, and the trim can't bring the duty up to 50 %. Three attempts were made and none is kept, so the netlist is unchanged. lvt NMOS in the input inverters and the replica let the duty bench trim every phase to 50 % at ss_cold and at the three sign-off corners, but each of the three variants upset the operating point of a deck that holds the whole oscillator and all six converters.
+At the ss_cold crossing (ss, 1.71 V, -40 C, res and cap high) the converter does not make a rail-to-rail 3.2 GHz clock at the lower trim codes, and the trim can't bring the duty up to 50 %. lvt NMOS in the input inverters and the replica let the duty bench trim every phase to 50 % at ss_cold and at the three sign-off corners, but each of the three variants below upset the operating point of a deck that holds the whole oscillator and all six converters, and all three were withdrawn. Attempt 1 came back later with the keeper latch started by `.ic` in every deck, and it is the present converter (see the end of this note).
 
 ## Seen
 
@@ -102,6 +102,10 @@ A scratch run of the qbuf bench at fast with attempt 3 and the deck's gmin stepp
 
 ## Where this leaves the case
 
-The case stays open. The best figures at ss_cold came from attempt 2: every code has an edge in the cml2cmos bench (14.6 % at code 0 to 53.7 % at code 63), and the duty bench trims the four phases to 50.17 to 50.29 % at codes 51 and 52. Attempt 1 keeps an edge at code 0 as well (6.5 %) and trims to 50.22 to 50.56 % at codes 59 and 60.
+Mended, after the three attempts above. The I-lead check with mismatch at this crossing needed the same converters (iq-check-cold-mismatch.md, its attempt 3), and a sign-off run with attempt 1's converters stalled the qbuf deck at fast in the transient operating point again. A copy of a stalled sample's deck with `.ic` on pa and pb of each converter (pa at vdd, pb at 0) completed source stepping and finished in 45 s, so every deck that holds converters now starts their keeper latches that way. That is the start that does not rest on the trip points, which the case called for.
 
-The lvt NMOS mend the block. What stops them is the whole IP's operating point, which with these converters fails source stepping in some decks and then stalls, the same way as with the widened converter. A mend must come with a start for the converters that does not rest on the trip points of their inverters and keeper (cml2cmos-dc-latch.md), and it must be run in every deck that holds the oscillator and the converters, at every corner and with the mismatch samples, before it is kept. The qbuf and duty benches with eight samples, tloop, the model bench's filter deck and the iq bench are the ones to run.
+With those converters (commit db4ddda, schematic):
+
+- The cml2cmos bench at ss_cold has an edge at every code: 5.67, 32.93, 41.64, 46.90 and 51.16 % at codes 0, 16, 32, 48 and 63, with a step of 0.38 % about code 32 (runs/crossings.md).
+- The duty bench at ss_cold, which takes the corner's own tank, trims the four phases to 50.25 to 50.52 % at codes 59 to 61 (runs/duty.ss_cold.txt).
+- quad_err at slow with the eight samples reads 3.89 degrees (runs/qbuf.slow.txt). Every bench of the sign-off found its operating points in a sign-off run on a scratch clone, with iq_flop's equaliser then at 0.84 um (iq-check-cold-mismatch.md).

@@ -38,3 +38,20 @@ The lvt converters stalled the qbuf bench at fast again, as in crossing-cml2cmos
 - iq_flop: xeq, a minimum PMOS (0.42 um) between rn and rp, on while clk is low. iq_dummy carries a copy, so the clock pins of the four phases stay alike. The attempts above used 0.84 um. In the iq_flop bench at slow that took the decision time from 123 to 140 ps and split the sampling points found from q low and q high to +16.9 and -11.8 ps (+9.2 and +6.2 ps before). At 0.42 um they read 135 ps and +14.0 and -6.8 ps, and the iq_check bench at slow moved to -40 C with the eight samples read I ahead in all nine runs at code 48 and at code 63.
 - Every deck with converters pins each keeper latch with `.ic`, as above.
 - iq_check_lead_cold_mismatch now reads read_min, which is 1 only where the flop reads I ahead and every phase has five rising edges in both checks, so a sample with a stopped phase counts as a miss.
+
+## Runs after the fix
+
+All on commit db4ddda, each `signoff sim` with one thread and its own folder, the records written from the run folders.
+
+| Run | Result |
+|---|---|
+| iq_check with the eight samples at tt, slow, fast and the four crossings, each at its own temperature (runs/iq_check.samples.txt) | I ahead in both checks with every phase running, in all 63 runs; each phase high 38.9 to 58.1 % of the cycle |
+| iq_check at slow moved to -40 C with the eight samples (runs/iq_check.slow_cold.txt) | read_min 1 in every sample, iq_check_lead_cold_mismatch met |
+| qbuf with the eight samples (runs/qbuf.*.txt) | quad_err 3.14, 3.89 and 2.42 degrees at tt, slow and fast, against 4.72, 6.04 and 3.13 before |
+| duty with the eight samples (runs/duty.*.txt) | duty_trimmed 49.31 to 50.71 % |
+| duty at ss, 1.71 V and -40 C, nominal (runs/duty.ss_cold.txt) | the four phases trimmed to 50.25 to 50.52 % at codes 59 to 61 |
+| iq (runs/iq.*.txt) | wrong_order_starts 0 at tt, slow and fast |
+| iq_flop (runs/iq_flop.*.txt) | decision time 101, 135 and 75 ps at tt, slow and fast, against 92, 123 and 72 ps before |
+| loop (runs/loop.*.txt) | power 26.20 mW at tt, against 25.81 mW |
+
+The cold start itself at ss, 1.71 V and -40 C was not simulated at transistor level; the logic bench runs the sequencer against a plant whose flop reads the order whenever the phases run.

@@ -19,16 +19,16 @@ The cell has 7 MOSFETs, against 28 in iq_flop. netlists/donq.spice places one on
 
 ## Results
 
-benches/iq_dummy.sp drives the four phases from pulse sources through a clkinv_4 and a clkinv_8, loads each with the phase load set (loads-phase.md), and integrates the current into the iq_flop clock pin on clk0 and into the dummy on clk180 over each half cycle. A half cycle starts 40 ps before the pin crosses vdd/2, and the first whole cycle after 1.4 ns is read. charge_ratio is the dummy's charge over the flop's, for whichever edge gives the ratio farther from 1. All figures are from the schematic (runs/iq_dummy.{tt,slow,fast}.txt).
+benches/iq_dummy.sp drives the four phases from pulse sources through a clkinv_4 and a clkinv_8, loads each with the phase load set (loads-phase.md), and integrates the current into the iq_flop clock pin on clk0 and into the dummy on clk180 over each half cycle. A half cycle starts 40 ps before the pin crosses vdd/2, and the first whole cycle after 1.4 ns is read. charge_ratio is the dummy's charge over the flop's, for whichever edge gives the ratio farther from 1. All figures are from the schematic (runs/iq_dummy.{tt,slow,fast}.txt, commit db4ddda).
 
 | Corner | Flop, rising (fC) | Dummy, rising (fC) | charge_ratio |
 |---|---|---|---|
-| tt | 10.59 | 10.69 | 1.009 |
-| slow | 7.48 | 7.74 | 1.034 |
-| fast | 12.55 | 12.58 | 1.002 |
+| tt | 11.28 | 11.41 | 1.011 |
+| slow | 8.02 | 8.27 | 1.032 |
+| fast | 13.39 | 13.43 | 1.003 |
 
 The falling edges give the same charges with opposite sign, within 0.01 fC.
 
 ## Slow corner
 
-At slow the dummy draws 3.4 % more than the flop. In a scratch copy of the slow run, iq_flop had not settled by the end of either clock phase: 40 ps before clk falls, rn was still at 0.52 V, xn at 0.57 V and rp at 1.46 V, and 40 ps before clk rises, rn was back only to 1.47 V. The dummy's nodes reach the rails in both phases. The 0.26 fC difference is about 0.15 fF, or 0.03 ps of delay on a cml2cmos output, so the dummy stays as it is.
+At slow the dummy draws 3.2 % more than the flop. In a scratch copy of the slow run (before xeq), iq_flop had not settled by the end of either clock phase: 40 ps before clk falls, rn was still at 0.52 V, xn at 0.57 V and rp at 1.46 V, and 40 ps before clk rises, rn was back only to 1.47 V. The dummy's nodes reach the rails in both phases. The 0.25 fC difference is about 0.15 fF, or 0.03 ps of delay on a cml2cmos output, so the dummy stays as it is.

@@ -29,28 +29,23 @@ clk180 carries none of this, so the four phases need matching dummy loads to kee
 
 ## Results
 
-From runs/iq_flop.tt.md (schematic, tt). Four phases come from kit inverters driven by pulse sources, each with the serializer load and a duty_det, and q drives an inverter in place of the synchroniser.
+From runs/iq_flop.tt.txt, runs/iq_flop.slow.txt and runs/iq_flop.fast.txt (schematic, commit db4ddda). Four phases come from kit inverters driven by pulse sources, each with the serializer load and a duty_det, and q drives an inverter in place of the synchroniser.
 
-| Figure | Value |
-|---|---|
-| q with I ahead (lead = +78 ps), starting from q = 0 | 1 |
-| q with Q ahead (lead = -78 ps), starting from q = vdd | 0 |
-| Sampling point, from clk0 at vdd/2 to the d and dref crossing | 3.7 ps, alike with q starting low or high |
-| Aperture (distance of the sampling point from the edge) | 3.7 ps |
-| Decision time, clk0 at vdd/2 to rnb at vdd/2 | 92 ps |
-| Power at 3.2 GHz | 240 uW |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| q with I ahead (lead = +78 ps), starting from q = 0 | 1 | 1 | 1 |
+| q with Q ahead (lead = -78 ps), starting from q = vdd | 0 | 0 | 0 |
+| Sampling point, from clk0 at vdd/2 to the d and dref crossing, q starting low and high | 3.5, 0.4 ps | 14.0, -6.8 ps | -2.1, -2.1 ps |
+| Aperture (distance of the sampling point from the edge) | 3.5 ps | 14.0 ps | 2.1 ps |
+| Decision time, clk0 at vdd/2 to rnb at vdd/2 | 101 ps | 135 ps | 75 ps |
+| Power at 3.2 GHz | 247 uW | 215 uW | 265 uW |
 
-The sampling point is found by bisection on the skew of clk90 and clk270 against clk0, to 0.55 ps, reading q at the fifth clk0 edge. It is found twice, with q starting low and high, so that a latch which fails to capture a weak decision shows up as two different points.
+The sampling point is found by bisection on the skew of clk90 and clk270 against clk0, to 0.6 ps, reading q at the fifth clk0 edge. It is found twice, with q starting low and high, so that a latch which fails to capture a weak decision shows up as two different points. Before xeq the slow corner gave 9.2 and 6.2 ps and a decision time of 123 ps (runs/iq_flop.slow.txt as of commit 056ad80, recorded 2026-12-21): xeq is still on while clk0 rises through the PMOS threshold and holds rn and rp together at the start of each evaluation.
 
-## Other corners
-
-These runs are outside this stage and are not recorded in runs/.
-
-- The bench at the slow corner gave a sampling point of 8.9 ps with q starting low and 6.1 ps with q starting high, a decision time of 123 ps and 213 uW.
-- Scratch copies of the bench's circuit at ss and 125 °C, ss and -40 °C, ff and -40 °C, and ff at 125 °C and 1.71 V read q at six edges for lead values 5 ps apart, from q starting low and high. At each corner q changed from 0 to 1 between two neighbouring lead values, all between -5 and +15 ps. It was the same at all six edges, except at one point next to the flip at ss and -40 °C, where a q starting high held for two edges before it fell.
+In the I-lead check the phases come from the converters. The iq_check bench reads I ahead at every corner and crossing with the eight mismatch samples, where clk0 is high 38.9 to 58.1 % of the cycle (runs/iq_check.samples.txt).
 
 ## Open items
 
-- At the slow corner the decision takes 123 ps of the 156 ps that clk0 is high, a margin of about 33 ps.
-- The phases come from kit inverters, not from cml2cmos. The sampling point moves with the clk0 edge rate.
-- The flop runs for as long as clk0 does, at 240 uW.
+- At the slow corner the decision takes 135 ps of the 156 ps that clk0 is high at 50 % duty, a margin of about 21 ps.
+- The bench's phases come from kit inverters, not from cml2cmos. The sampling point moves with the clk0 edge rate.
+- The flop runs for as long as clk0 does, at 247 uW at tt.

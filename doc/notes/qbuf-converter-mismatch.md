@@ -102,3 +102,7 @@ The widened decks fail because every converter is a latch at the operating point
 
 The trim step and the code 32 duty came out better than B's, but seed 7 at slow put all four of its cases over 5° (5.56 to 6.61°, clk0 to clk90), and neither the whole IP's operating point at fast nor one qbuf seed at slow was solved. The duty, model and loop benches were not run with D. quad_err stays missed at slow with the present converter's 5.22°.
 
+
+## Later
+
+The converters' input and replica NMOS became lvt, same sizes, with each converter's keeper latch started by `.ic` in every deck (iq-check-cold-mismatch.md). quad_err then reads 3.14, 3.89 and 2.42 degrees at tt, slow and fast with the eight samples (runs/qbuf.*.txt, commit db4ddda), and the row holds at every corner.
