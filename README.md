@@ -138,7 +138,7 @@ signoff/pending lists every open item with its reason, and doc/design_review.rst
 | layout/ | the Magic script that draws and extracts qvco_core |
 | flow/ | the script, configuration and constraints that take rtl/ through the stock OpenROAD flow |
 | crossings/ | the configurations and runner for the corner crossings, outside signoff/ so that CI does not run them |
-| tools/ | bench runner, plots, noise budget, loop table, device count, CPU report, finger merge, layout plot and balance, datasheet |
+| tools/ | bench runner, run folders and their records (run_record.py), plots, noise budget, loop table, device count, CPU report, finger merge, layout plot and balance, datasheet |
 | tests/ | pytest tests; tests/cases/ holds the inputs the project wrote, tests/faults/ the planted bugs |
 | signoff/ | the sign-off configurations (donq and the drawn core qvco_core), the locked limits, the core's own limits and the pending list |
 | runs/ | the record of each run: command, time and figures |
