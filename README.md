@@ -16,7 +16,7 @@ donq is a 3.2 GHz four-phase clock PLL for the quarter-rate transmitter of a 12.
 
 ## Results
 
-Every figure below is from a run recorded in runs/. "Extracted" means that the bench held the drawn oscillator core as extracted by Magic (capacitance only, layout/qvco_core.tcl), with the other blocks as hand-written netlists with estimated wire loads. "Schematic" means hand-written netlists only. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. The table's figures come from `signoff run --release` of both configurations on a clean clone of commit 77710b4 (runs/signoff.release.record.txt), except those of the benches that hold the converters or iq_flop, which changed with the converters' lvt input NMOS and iq_flop's equaliser: the loop bench's rows, quad_err, the duty rows, iq_order and the I-lead check come from runs of commit db4ddda (runs/loop.*.txt, runs/qbuf.*.txt, runs/duty.*.txt, runs/iq.*.txt, runs/iq_check.*.txt). For those rows the column "before extraction" still holds the earlier converters and flop. The CI run of commit 47e1722 (runs/signoff.ci.txt, every item, and runs/cpu.ci.txt), on a clean clone with an empty HOME under `taskset -c 0,1`, passed in 84 min 49 s with 159.5 CPU-minutes of simulation and 6.0 of the flow. It gave the same value as the release run for every row the two share except the flow's slack, and the same iq_check and iq_order values as those records. The column "before extraction" gives the same figure on the schematic core, from the CI run of commit 7044ad1 (runs/signoff.schematic.csv).
+Every figure below is from a run recorded in runs/. "Extracted" means that the bench held the drawn oscillator core as extracted by Magic (capacitance only, layout/qvco_core.tcl), with the other blocks as hand-written netlists with estimated wire loads. "Schematic" means hand-written netlists only. "Model" means the behavioural loop fitted at the corner (model/qvco.va with the measured band table, detector, pump and divider) with the logic of rtl/ run through Verilator. The table's figures come from `signoff run --release` of both configurations on a clean clone of commit 77710b4 (runs/signoff.release.record.txt), except those of the benches that hold the converters or iq_flop, which changed with the converters' lvt input NMOS and iq_flop's equaliser: the loop bench's rows, quad_err, the duty rows, iq_order and the I-lead check come from runs of commit db4ddda (runs/loop.*.txt, runs/qbuf.*.txt, runs/duty.*.txt, runs/iq.*.txt, runs/iq_check.*.txt). For those rows the column "before extraction" still holds the earlier converters and flop. The CI run of commit a120812 (runs/signoff.ci.txt, every item, and runs/cpu.ci.txt), on a clean clone with an empty HOME under `taskset -c 0,1`, passed in 93 min 13 s with 175.5 CPU-minutes of simulation and 7.1 of the flow. Its worst values are those of the runs of db4ddda for the loop bench's rows, quad_err, duty_trimmed, iq_order and the I-lead check, and those of the release run for the other rows except the flow's slack and loop_peaking at fast (1.279 dB against 1.278); it gave hold_cycles (lock_tt) 43. The column "before extraction" gives the same figure on the schematic core, from the CI run of commit 7044ad1 (runs/signoff.schematic.csv).
 
 | Figure (row) | tt | slow | fast | Before extraction, tt / slow / fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Every figure below is from a run recorded in runs/. "Extracted" means that the b
 | tr_phase_shrink_pct (lock_tr_sign) | 47.65 | 59.76 | 69.87 | 53.36 / 66.57 / 47.69 | at least 5 | runs/loop.*.txt | extracted |
 | step_agree_err_pct (model_agree) | 4.42 | 0.48 | 4.00 | 2.57 / 3.33 / 0.39 | at most 20 | runs/loop.*.txt | model against extracted |
 | power_mw, whole deck with the phase loads (power) | 26.20 | 20.92 | 33.46 | 25.82 / 20.63 / 32.46 | at most 50 | runs/loop.*.txt | extracted |
-| hold_cycles, all-transistor loop at 96 MHz in band 8, 0.85 us run (lock_tt) | 43 | | | 72 (97.5 MHz, band 8) | at least 30 | runs/signoff.release.record.txt | extracted |
+| hold_cycles, all-transistor loop at 96 MHz in band 8, 0.85 us run (lock_tt) | 43 | | | 72 (97.5 MHz, band 8) | at least 30 | runs/signoff.ci.txt | extracted |
 | quad_err_deg, eight seeds (quad_err) | 3.14 | 3.89 | 2.42 | 4.35 / 5.22 / 3.37 | at most 5 (stretch 3) | runs/qbuf.*.txt | extracted |
 | duty_trim_pct, eight seeds, four phases (duty_trimmed) | 49.61 to 50.50 | 49.31 to 50.60 | 49.71 to 50.71 | 49.64 to 50.64 / 49.35 to 50.47 / 49.71 to 50.62 | 49 to 51 | runs/duty.*.txt | extracted |
 | duty_raw_pct (duty_untrimmed, printed) | 48.51 to 52.18 | 44.16 to 51.32 | 49.45 to 51.76 | 47.41 to 52.24 / 40.80 to 51.31 / 48.58 to 51.48 | | runs/duty.*.txt | extracted |
@@ -114,7 +114,7 @@ The project needs ngspice 45, OpenVAF, Verilator 5, Icarus Verilog, Magic 8.3 wi
 
 ## Status
 
-Every leaf block is hand-written transistors, the logic is synthesisable SystemVerilog, and the loop is judged at tt, slow and fast by the fitted model, the transistor loop bench and the block benches. The oscillator core is drawn and every bench that holds it simulates its extraction. `signoff run signoff/qvco_core.toml` ends with SIGNOFF OPEN. `signoff run signoff/donq.toml` ends with SIGNOFF OPEN, every row that fails being on the pending list. The last release run (77710b4, runs/signoff.release.txt) ended with SIGNOFF FAIL for both configurations, since a release lets no pending row stand: quad_err, a locked row, was then missed at slow, and win_overlap and win_high_layout carry no out_of_reach records. quad_err now holds, and the two window rows still stand on the pending list, so a release run still fails. The last CI run (47e1722) used 159.5 CPU-minutes of simulation against the budget of 240, and took 85 minutes on two cores, over the 30 minutes that CI aims at (doc/design_review.rst, CI run time).
+Every leaf block is hand-written transistors, the logic is synthesisable SystemVerilog, and the loop is judged at tt, slow and fast by the fitted model, the transistor loop bench and the block benches. The oscillator core is drawn and every bench that holds it simulates its extraction. `signoff run signoff/qvco_core.toml` ends with SIGNOFF OPEN. `signoff run signoff/donq.toml` ends with SIGNOFF OPEN, every row that fails being on the pending list. The last release run (77710b4, runs/signoff.release.txt) ended with SIGNOFF FAIL for both configurations, since a release lets no pending row stand: quad_err, a locked row, was then missed at slow, and win_overlap and win_high_layout carry no out_of_reach records. quad_err now holds, and the two window rows still stand on the pending list, so a release run still fails. The last CI run (a120812) used 175.5 CPU-minutes of simulation against the budget of 240, and took 93 minutes on two cores, over the 30 minutes that CI aims at (doc/design_review.rst, CI run time).
 
 - quad_err holds at every corner with the eight mismatch samples: 3.14, 3.89 and 2.42 degrees at tt, slow and fast (runs/qbuf.*.txt), since the converters' input NMOS are lvt (doc/notes/iq-check-cold-mismatch.md). quad_err_stretch (3 degrees) is missed at tt and slow.
 - Missed on the extracted core: win_overlap at fast (0.098 against 0.15, after three attempts) and win_high_layout at slow (3.219 GHz against the 3.30 GHz that budgeted the schematic for the wiring). band_overlap, band_low, band_high, win_low and win_high hold at every corner.
