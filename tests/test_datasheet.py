@@ -63,6 +63,11 @@ def test_band_edges_shift_in_mhz_and_percent(case):
     assert line(text, "| `win_low` | fast |")[4:] == ["-50.0", "-1.66"]
 
 
+def test_extraction_shift_is_not_laid_to_the_extraction_alone(case):
+    text = generate(case)
+    assert "a shift holds every change made to the blocks between them as well as the extraction" in text
+
+
 def test_quad_err_takes_the_worst_seed_in_either_order(case):
     text = generate(case)
     assert line(text, "| `quad_err` | tt |") == ["`quad_err`", "tt", "3", "1.5", "-1.5", "deg"]

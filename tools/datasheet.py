@@ -599,7 +599,9 @@ def generate(options):
     else:
         lines += [f"Only qvco_core is drawn. Before extraction is the CI run on the schematic, with estimated wire "
                   f"loads ({options.before_values}), and after extraction is the {run_label}. We give the worst "
-                  "figure at each corner, over the seeds for quad_err.", ""]
+                  "figure at each corner, over the seeds for quad_err. The two runs need not be of the same "
+                  "commit, so a shift holds every change made to the blocks between them as well as the "
+                  "extraction.", ""]
     lines += frequency + [""] + other
     if core is not None:
         lines += ["", f"The drawn core occupies {fmt(core['area'])} µm² and its extraction adds "

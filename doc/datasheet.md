@@ -157,7 +157,7 @@ These rows are not met in the run above, for the reasons given.
 
 ## Before and after extraction
 
-Only qvco_core is drawn. Before extraction is the CI run on the schematic, with estimated wire loads (runs/signoff.schematic.csv), and after extraction is the CI run of commit a120812, runs/signoff.ci.txt. We give the worst figure at each corner, over the seeds for quad_err.
+Only qvco_core is drawn. Before extraction is the CI run on the schematic, with estimated wire loads (runs/signoff.schematic.csv), and after extraction is the CI run of commit a120812, runs/signoff.ci.txt. We give the worst figure at each corner, over the seeds for quad_err. The two runs need not be of the same commit, so a shift holds every change made to the blocks between them as well as the extraction.
 
 | Row | Corner | Before (GHz) | After (GHz) | Shift (MHz) | Shift (%) |
 | --- | --- | --- | --- | --- | --- |
